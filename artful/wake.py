@@ -1,0 +1,113 @@
+"""Figures of the wake bench from its wrdata file."""
+
+import argparse
+import sys
+
+from artful import measure, waves
+
+COLUMNS = ["time", "v(rck)", "v(en)", "v(clk)", "v(search)", "v(ready)",
+           "v(vref)", "i(vb)", "i(vo)", "i(vdd)", "i(vpd)"]
+SETTLE_TOLERANCE = 0.005
+STROBE_WINDOW = 400e-9
+RAW_STROBE_DELAY = 1e-6
+
+
+class MissingEvent(ValueError):
+    pass
+
+
+def _first(edges, after, event):
+    later = edges[edges >= after]
+    if later.size == 0:
+        raise MissingEvent(event)
+    return float(later[0])
+
+
+def figures(data):
+    """Return the bench figures in print order as (name, value) pairs."""
+    t = data["time"]
+    vref = data["v(vref)"]
+    branch_b = data["i(vb)"]
+    branch_o = data["i(vo)"]
+
+    # Logic edges
+    vdd = float(data["v(rck)"].max())
+    if not vdd > 0:
+        raise MissingEvent("RCK never goes high")
+    threshold = vdd / 2
+    rck = measure.rising_edges(t, data["v(rck)"], threshold)
+    clk = measure.rising_edges(t, data["v(clk)"], threshold)
+    enable = _first(measure.rising_edges(t, data["v(en)"], threshold), t[0], "EN never rises")
+    periods = rck[rck >= enable]
+    if periods.size < 4:
+        raise MissingEvent(f"fewer than 3 RCK periods after EN rises ({max(periods.size - 1, 0)})")
+    last = (periods[-2], periods[-1])
+    search = _first(measure.rising_edges(t, data["v(search)"], threshold), enable,
+                    "SEARCH never rises after EN")
+    search_end = _first(measure.falling_edges(t, data["v(search)"], threshold), search,
+                        "SEARCH never falls after it rises")
+    ready = _first(measure.rising_edges(t, data["v(ready)"], threshold), enable,
+                   "READY never rises after EN")
+
+    # Calibrated steady state
+    vref_avg = measure.window_average(t, vref, *last)
+    ripple = measure.peak_to_peak(t, vref, *last)
+    settle = measure.settle_time(t, vref, rck, enable, SETTLE_TOLERANCE)
+    error = measure.mirror_error_pct(t, branch_o, branch_b, *last)
+    supply = measure.window_average(t, data["i(vdd)"], *last)
+    startup = measure.charge(t, data["i(vpd)"], *last)
+
+    # Strobes of the search
+    raw_strobe = _first(clk, search + RAW_STROBE_DELAY,
+                        "no CLK rise 1 us or more after SEARCH rises")
+    raw_error = measure.mirror_error_pct(t, branch_o, branch_b,
+                                         raw_strobe - STROBE_WINDOW, raw_strobe)
+    strobes = clk[(clk > search) & (clk < search_end)]
+    if strobes.size == 0:
+        raise MissingEvent("no CLK rise while SEARCH is high")
+    strobe_error = measure.mirror_error_pct(t, branch_o, branch_b,
+                                            strobes[-1] - STROBE_WINDOW, strobes[-1])
+
+    # VREF when READY rises
+    before_ready = rck[rck < ready]
+    if before_ready.size < 2:
+        raise MissingEvent("no full RCK period before READY rises")
+    ready_avg = measure.window_average(t, vref, before_ready[-2], before_ready[-1])
+    ready_error = 100 * (ready_avg / vref_avg - 1)
+
+    return [
+        ("vref_mv", 1e3 * vref_avg),
+        ("ripple_mv", 1e3 * ripple),
+        ("settle_us", 1e6 * settle),
+        ("err_pct", abs(error)),
+        ("err_signed_pct", error),
+        ("raw_err_pct", abs(raw_error)),
+        ("raw_err_signed_pct", raw_error),
+        ("strobe_err_pct", strobe_error),
+        ("ready_err_pct", ready_error),
+        ("ready_abs_err_pct", abs(ready_error)),
+        ("ready_us", 1e6 * (ready - enable)),
+        ("search_us", 1e6 * (search - enable)),
+        ("search_end_us", 1e6 * (search_end - enable)),
+        ("idd_ua", 1e6 * abs(supply)),
+        ("startup_fc", 1e15 * abs(startup)),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m artful.wake",
+                                     description="Print the wake bench figures.")
+    parser.add_argument("file", help="wrdata file of the wake bench")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(waves.read(args.file, COLUMNS))
+    except ValueError as error:
+        print(f"artful.wake: {args.file}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result:
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

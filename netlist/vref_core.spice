@@ -1,0 +1,35 @@
+* ARTFUL Banba core, search string, hold switch and C_hold
+.subckt vref_core VA LB VO AMPP VOL TAPL VREF SEARCH SEARCHB HOLD HOLDB ENB VDD VSS
+
+xq VA qb VSS vref_npn
+xr VA VB qb VO TOP TAP VOL TAPL VSS vref_res
+
+* branch B to VB in normal use, to the search string in search; 4 uA through 4 um gates costs under 10 mV
+xnbn LB SEARCHB VB VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnbp LB SEARCH VB VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnsn LB SEARCH TOP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnsp LB SEARCHB TOP VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* amplifier (+) sense, carries no current, so it reads VB or TOP without the branch switch drop
+xapn AMPP SEARCHB VB VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xapp AMPP SEARCH VB VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xasn AMPP SEARCH TOP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xasp AMPP SEARCHB TOP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* hold switch, small for low injection into C_hold
+xhn VO HOLD VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhp VO HOLDB VREF VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* C_hold 1.5 pF: R3 (C_hold + 1 pF load) stays under 0.47 us at wcs
+xch VREF VSS cap_cmim w=31.6u l=31.6u
+
+* power-down: VO and VREF to ground so a wake starts from an empty C_hold
+xpdo VO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdr VREF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* comparator leads see the same wire load
+xwvo VOL VSS cparasitic c=10f
+xwtp TAPL VSS cparasitic c=10f
+xwvb VB VSS cparasitic c=10f
+xwtop TOP VSS cparasitic c=10f
+xwvr VREF VSS cparasitic c=20f
+.ends vref_core
