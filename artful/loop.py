@@ -1,22 +1,28 @@
-"""Per-period multiplier of the sampled reference loop from two loop bench runs."""
+"""Per-period multiplier and phase margin of the sampled reference loop."""
 
 import argparse
+import math
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from artful import measure, waves
 
-COLUMNS = ["time", "v(rck)", "v(vdrv)"]
+CONFIGURATIONS = ("normal", "search")
+COLUMNS = ["time", "v(rck)", "v(vdrv)", "i(vkick)"]
 SAMPLE_LEAD = 10e-9
 USED_PERIODS = 6
+# a baseline may carry numerical noise in its kick source, never a pulse
+BASELINE_KICK_FRACTION = 1e-3
 
 
-def _seconds(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise ValueError(f"step time '{text}' is not a number of seconds") from None
+def _kick_end(data, path):
+    current = np.abs(data["i(vkick)"])
+    peak = float(current.max())
+    if not peak > 0:
+        raise ValueError(f"{path}: no charge step in i(vkick)")
+    return float(data["time"][np.flatnonzero(current > peak / 2)[-1]]), peak
 
 
 def _sample(data, times, path):
@@ -26,39 +32,71 @@ def _sample(data, times, path):
     return np.interp(times, t, data["v(vdrv)"])
 
 
-def multiplier(base, perturbed, t_step, base_name="baseline", perturbed_name="perturbed"):
-    """m of the V(vdrv) difference, sampled late in each evaluate phase after t_step."""
+def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
+    """m of the V(vdrv) difference sampled late in each evaluate phase after the
+    charge step, and the difference when the step ends."""
+    t_kick, peak = _kick_end(kicked, kicked_name)
+    if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
+        raise ValueError(f"{base_name}: the baseline carries a charge step")
+
     t = base["time"]
     rck = base["v(rck)"]
     rises = measure.rising_edges(t, rck, float(rck.max()) / 2)
     samples = rises - SAMPLE_LEAD
-    samples = samples[samples > t_step]
+    samples = samples[samples > t_kick]
     if samples.size < 4:
-        raise ValueError(f"{samples.size} RCK periods after the step at {t_step:g} s, at least 4 are needed")
+        raise ValueError(f"{base_name}: {samples.size} RCK periods after the charge step "
+                         f"at {t_kick:g} s, at least 4 are needed")
 
-    # The period that holds the step is only partly disturbed, so it is left out.
-    samples = samples[1:1 + USED_PERIODS]
-    difference = _sample(perturbed, samples, perturbed_name) - _sample(base, samples, base_name)
-    return measure.sampled_ratio(difference)
+    # The amplifier sees only part of the period that holds the step, so it is left out.
+    samples = np.concatenate(([t_kick], samples[1:1 + USED_PERIODS]))
+    difference = _sample(kicked, samples, kicked_name) - _sample(base, samples, base_name)
+    return measure.sampled_ratio(difference[1:]), float(difference[0])
+
+
+def phase_margin_deg(m):
+    """pm of a per-period multiplier, for a disturbance that decays."""
+    if not -1 < m < 1:
+        raise ValueError(f"m = {m:.6f} does not decay, so there is no phase margin")
+    return 90 - math.degrees(math.asin((1 - m) / 2))
+
+
+def figures(folder):
+    """Return the figures that could be measured as (name, value) pairs and the
+    errors that stopped the rest."""
+    results, errors, margins = [], [], []
+    for name in CONFIGURATIONS:
+        base_path = Path(folder) / f"{name}_base.dat"
+        kicked_path = Path(folder) / f"{name}_kick.dat"
+        try:
+            m, step = multiplier(waves.read(base_path, COLUMNS), waves.read(kicked_path, COLUMNS),
+                                 base_path, kicked_path)
+        except ValueError as error:
+            errors.append(f"{name}: {error}")
+            continue
+        results.append((f"m_{name}", m))
+        results.append((f"step_{name}_mv", 1e3 * step))
+        try:
+            margins.append(phase_margin_deg(m))
+        except ValueError as error:
+            errors.append(f"{name}: {error}")
+
+    if not errors:
+        results.append(("pm_deg", min(margins)))
+    return results, errors
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m artful.loop",
-                                     description="Print the per-period multiplier m of the loop bench.")
-    parser.add_argument("base", help="wrdata file of the baseline run")
-    parser.add_argument("perturbed", help="wrdata file of the perturbed run")
-    parser.add_argument("t_step", help="time of the perturbation, in seconds")
+                                     description="Print the loop bench figures.")
+    parser.add_argument("folder", help="run folder that holds the bench's wrdata files")
     args = parser.parse_args(argv)
-    try:
-        t_step = _seconds(args.t_step)
-        base = waves.read(args.base, COLUMNS)
-        perturbed = waves.read(args.perturbed, COLUMNS)
-        m = multiplier(base, perturbed, t_step, args.base, args.perturbed)
-    except ValueError as error:
+    results, errors = figures(args.folder)
+    for name, value in results:
+        print(f"{name} = {value:.6f}")
+    for error in errors:
         print(f"artful.loop: {error}", file=sys.stderr)
-        return 1
-    print(f"m = {m:.6f}")
-    return 0
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 from artful import measure, waves
 
 COLUMNS = ["time", "v(rck)", "v(en)", "v(clk)", "v(search)", "v(ready)",
-           "v(vref)", "i(vb)", "i(vo)", "i(vdd)", "i(vpd)"]
+           "v(vref)", "i(vb)", "i(vo)", "i(vdd)", "i(vpd)", "v(la)", "v(xdut.xcore.vb)"]
 SETTLE_TOLERANCE = 0.005
 STROBE_WINDOW = 400e-9
 RAW_STROBE_DELAY = 1e-6
@@ -57,6 +57,13 @@ def figures(data):
     supply = measure.window_average(t, data["i(vdd)"], *last)
     startup = measure.charge(t, data["i(vpd)"], *last)
 
+    # Amplifier input while C_hold tracks VO, from the last strobe to the end of the period
+    last_strobe = clk[(clk > last[0]) & (clk < last[1])]
+    if last_strobe.size == 0:
+        raise MissingEvent("no CLK rise in the last full RCK period")
+    hold_offset = measure.window_average(t, data["v(la)"] - data["v(xdut.xcore.vb)"],
+                                         float(last_strobe[0]), last[1])
+
     # Strobes of the search
     raw_strobe = _first(clk, search + RAW_STROBE_DELAY,
                         "no CLK rise 1 us or more after SEARCH rises")
@@ -91,6 +98,7 @@ def figures(data):
         ("search_end_us", 1e6 * (search_end - enable)),
         ("idd_ua", 1e6 * abs(supply)),
         ("startup_fc", 1e15 * abs(startup)),
+        ("eval_offset_mv", 1e3 * hold_offset),
     ]
 
 

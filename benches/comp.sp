@@ -41,7 +41,6 @@ while step < 14
   else
     let low = mid
   end
-  echo "step $&step trim $&mid cmp $&v(cmp)[length(time)-1]"
   let step = step + 1
 end
 meas tran vol_strobe find v(vol) at=540n

@@ -38,21 +38,26 @@ vpd vdd pds 0
 cload vref 0 1p
 
 .save v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd)
-.save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+.save v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(la) v(xdut.xcore.vb)
 
 .control
+* The logic's d_cosim instance makes ngspice cut trtol from 7 to 1, which nearly doubles the
+* run time; 7 moves VREF by 0.2 mV and the mirror error by 0.002 % at tt.
+set xtrtol=7
 tran 5n 26u uic
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd)
-let half = vdd/2
-let c5 = v(c5)[length(time)-1] > half
-let c4 = v(c4)[length(time)-1] > half
-let c3 = v(c3)[length(time)-1] > half
-let c2 = v(c2)[length(time)-1] > half
-let c1 = v(c1)[length(time)-1] > half
-let c0 = v(c0)[length(time)-1] > half
-let code = 32*c5 + 16*c4 + 8*c3 + 4*c2 + 2*c1 + c0
+wrdata wake.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd) v(la) v(xdut.xcore.vb)
+* the code the search handed back, read at the end of the run
+meas tran c5v find v(c5) at=25.9u
+meas tran c4v find v(c4) at=25.9u
+meas tran c3v find v(c3) at=25.9u
+meas tran c2v find v(c2) at=25.9u
+meas tran c1v find v(c1) at=25.9u
+meas tran c0v find v(c0) at=25.9u
+meas tran vddv max v(rck)
+let half = vddv/2
+let code = 32*(c5v gt half) + 16*(c4v gt half) + 8*(c3v gt half) + 4*(c2v gt half) + 2*(c1v gt half) + (c0v gt half)
 echo "code = $&code"
 .endc
 .end

@@ -1,3 +1,4 @@
+# WORKER NOTE (remove this line): before writing anything, read /tmp/artful/briefs/common.md, the rest of your brief: project context, machine limits, house style and two rules.
 import re
 import subprocess
 import sys

@@ -16,16 +16,16 @@ I_REF = 10e-6
 
 NAMES = ["vref_mv", "ripple_mv", "settle_us", "err_pct", "err_signed_pct", "raw_err_pct",
          "raw_err_signed_pct", "strobe_err_pct", "ready_err_pct", "ready_abs_err_pct",
-         "ready_us", "search_us", "search_end_us", "idd_ua", "startup_fc"]
+         "ready_us", "search_us", "search_end_us", "idd_ua", "startup_fc", "eval_offset_mv"]
 
 NORMAL = dict(end=30.5, enable=2.3, search=3.05, search_end=10.05, ready=10.06,
               final=0.6, step=0.06, tau=2.0, ripple=2e-3,
               err=0.3, err_before=1.0, raw=-7.0, strobe=-0.8,
-              idd=12e-6, startup_peak=-100e-9, header="lower")
+              idd=12e-6, startup_peak=-100e-9, offset=0.4e-3, header="lower")
 
 # Every error, the settling and the edges in the other direction.
 SWAPPED = dict(NORMAL, step=-0.06, err=-0.3, err_before=-1.0, raw=7.0, strobe=0.8,
-               idd=8e-6, startup_peak=100e-9, ripple=3e-3, header="upper")
+               idd=8e-6, startup_peak=100e-9, ripple=3e-3, offset=-0.7e-3, header="upper")
 
 
 def logic(t, initial, toggles):
@@ -99,6 +99,15 @@ def synthesise(case, seed=11):
     columns["i(vo)"] = columns["i(vb)"] * (1 + error / 100)
     columns["i(vdd)"] = -steps(t, 15e-6, {before: case["idd"], after: 20e-6})
 
+    # VA dips 30 mV in each recharge and sits offset above VB from 0.5 us into each period
+    # until just after the next one starts, so the hold window sees the offset alone.
+    columns["v(xdut.xcore.vb)"] = np.full_like(t, 0.62)
+    dip = np.interp(t, np.ravel([[k, k + 0.05, k + 0.1] for k in periods]),
+                    np.ravel([[0.0, -0.03, 0.0] for k in periods]))
+    phase = np.mod(t, 1.0)
+    shifted = (phase >= 0.5) | (phase < 0.02)
+    columns["v(la)"] = 0.62 + dip + np.where(shifted, case["offset"], 0.0)
+
     peaks = np.where(periods == last - 1, case["startup_peak"], 2 * case["startup_peak"])
     columns["i(vpd)"] = np.interp(t, np.ravel([[k + 0.02, k + 0.05, k + 0.08] for k in periods]),
                                   np.ravel([[0.0, peak, 0.0] for peak in peaks]))
@@ -140,6 +149,7 @@ def expected(case):
         "search_end_us": case["search_end"] - enable,
         "idd_ua": 1e6 * case["idd"],
         "startup_fc": 1e15 * abs(0.5 * 60e-9 * case["startup_peak"]),
+        "eval_offset_mv": 1e3 * case["offset"],
     }
 
 

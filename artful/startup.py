@@ -1,0 +1,107 @@
+"""Start-up times of the startup bench from its wrdata files."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from artful import measure, waves
+
+# figure, file, start signal, fraction of its final value that marks the start
+CASES = [
+    ("start_recharge_us", "startup_recharge.dat", "v(en)", 0.5),
+    ("start_evaluate_us", "startup_evaluate.dat", "v(en)", 0.5),
+    ("start_search_us", "startup_search.dat", "v(en)", 0.5),
+    ("start_ramp_us", "startup_ramp.dat", "v(vdd)", 0.9),
+]
+CURRENT = "i(vb)"
+SAMPLE_LEAD = 10e-9
+TOLERANCE = 0.1
+SETTLED_SAMPLES = 3
+DRIFT = 0.02
+STARTED_CURRENT = 1e-6
+
+
+class NoStart(ValueError):
+    pass
+
+
+def late_samples(data):
+    """Times and values of the core current 10 ns before every CLK rise."""
+    t = data["time"]
+    clk = data["v(clk)"]
+    high = float(clk.max())
+    if not high > 0:
+        raise NoStart("CLK never goes high")
+    times = measure.rising_edges(t, clk, high / 2) - SAMPLE_LEAD
+    times = times[times >= t[0]]
+    return times, np.interp(times, t, data[CURRENT])
+
+
+def start_time(data, signal, fraction):
+    """Time from the start event to the first sample from which the core current stays
+    within TOLERANCE of its value in the last sample."""
+    t = data["time"]
+    level = data[signal]
+    final_level = float(level[-1])
+    if not final_level > 0:
+        raise NoStart(f"{signal} ends at {final_level:g}")
+    rises = measure.rising_edges(t, level, fraction * final_level)
+    if rises.size == 0:
+        raise NoStart(f"{signal} never rises through {100 * fraction:g}% of its final value")
+    start = float(rises[0])
+
+    times, current = late_samples(data)
+    after = times >= start
+    times, current = times[after], current[after]
+    if times.size < SETTLED_SAMPLES:
+        raise NoStart(f"{times.size} CLK periods after {signal} rises, "
+                      f"at least {SETTLED_SAMPLES} are needed")
+
+    # Final value, and whether the run was long enough to show it
+    final = float(current[-1])
+    if final < STARTED_CURRENT:
+        raise NoStart(f"core current ends at {1e6 * final:.3f} uA, so the reference never started")
+    tail = current[-SETTLED_SAMPLES:]
+    drift = float(tail.max() - tail.min()) / final
+    if drift > DRIFT:
+        raise NoStart(f"core current still moves {100 * drift:.1f}% over the last "
+                      f"{SETTLED_SAMPLES} periods, so the run is too short")
+
+    outside = np.flatnonzero(np.abs(current - final) > TOLERANCE * final)
+    first = outside[-1] + 1 if outside.size else 0
+    return float(times[first] - start)
+
+
+def figures(folder):
+    """Return the figures that could be measured and the errors of the others."""
+    results, errors = [], []
+    for name, filename, signal, fraction in CASES:
+        path = Path(folder) / filename
+        try:
+            data = waves.read(path, ["v(clk)", signal, CURRENT])
+            results.append((name, 1e6 * start_time(data, signal, fraction)))
+        except ValueError as error:
+            errors.append(f"{name}: {path}: {error}")
+    return results, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m artful.startup",
+                                     description="Print the startup bench figures.")
+    parser.add_argument("folder", help="run folder of the startup bench")
+    args = parser.parse_args(argv)
+
+    results, errors = figures(args.folder)
+    if not errors:
+        print(f"start_us = {max(value for _, value in results):.6f}")
+    for name, value in results:
+        print(f"{name} = {value:.6f}")
+    for error in errors:
+        print(f"artful.startup: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
