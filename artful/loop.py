@@ -1,7 +1,6 @@
 """Per-period multiplier and phase margin of the sampled reference loop."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -10,9 +9,13 @@ import numpy as np
 from artful import measure, waves
 
 CONFIGURATIONS = ("normal", "search")
-COLUMNS = ["time", "v(rck)", "v(vdrv)", "i(vkick)"]
+# V(LP) is the amplifier output VDRV
+COLUMNS = ["time", "v(rck)", "v(lp)", "i(vkick)"]
 SAMPLE_LEAD = 10e-9
-USED_PERIODS = 6
+SAMPLES = 4
+# Between two of its samples the baseline may move by less than the step, or the loop is
+# still starting and its gain is not the settled one.
+SETTLED_DRIFT = 1.0
 # a baseline may carry numerical noise in its kick source, never a pulse
 BASELINE_KICK_FRACTION = 1e-3
 
@@ -29,12 +32,12 @@ def _sample(data, times, path):
     t = data["time"]
     if times[0] < t[0] or times[-1] > t[-1]:
         raise ValueError(f"{path}: data do not span {times[0]:g} to {times[-1]:g} s")
-    return np.interp(times, t, data["v(vdrv)"])
+    return np.interp(times, t, data["v(lp)"])
 
 
 def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
-    """m of the V(vdrv) difference sampled late in each evaluate phase after the
-    charge step, and the difference when the step ends."""
+    """m of the V(lp) difference (VDRV) sampled late in evaluate, from the period that
+    holds the charge step on, and the first of those differences."""
     t_kick, peak = _kick_end(kicked, kicked_name)
     if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
         raise ValueError(f"{base_name}: the baseline carries a charge step")
@@ -44,21 +47,26 @@ def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
     rises = measure.rising_edges(t, rck, float(rck.max()) / 2)
     samples = rises - SAMPLE_LEAD
     samples = samples[samples > t_kick]
-    if samples.size < 4:
+    if samples.size < SAMPLES:
         raise ValueError(f"{base_name}: {samples.size} RCK periods after the charge step "
-                         f"at {t_kick:g} s, at least 4 are needed")
+                         f"at {t_kick:g} s, {SAMPLES} are needed")
 
-    # The amplifier sees only part of the period that holds the step, so it is left out.
-    samples = np.concatenate(([t_kick], samples[1:1 + USED_PERIODS]))
-    difference = _sample(kicked, samples, kicked_name) - _sample(base, samples, base_name)
-    return measure.sampled_ratio(difference[1:]), float(difference[0])
+    samples = samples[:SAMPLES]
+    baseline = _sample(base, samples, base_name)
+    difference = _sample(kicked, samples, kicked_name) - baseline
+    step = float(difference[0])
+    drift = float(np.abs(np.diff(baseline)).max())
+    if not drift < SETTLED_DRIFT * abs(step):
+        raise ValueError(f"{base_name}: the baseline moves by {1e3 * drift:.3f} mV in one period "
+                         f"against a step of {1e3 * step:.3f} mV, so the loop has not settled")
+    return measure.sampled_ratio(difference), step
 
 
 def phase_margin_deg(m):
     """pm of a per-period multiplier, for a disturbance that decays."""
     if not -1 < m < 1:
         raise ValueError(f"m = {m:.6f} does not decay, so there is no phase margin")
-    return 90 - math.degrees(math.asin((1 - m) / 2))
+    return measure.phase_margin_deg(m)
 
 
 def figures(folder):

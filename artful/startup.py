@@ -18,7 +18,9 @@ CASES = [
 CURRENT = "i(vb)"
 SAMPLE_LEAD = 10e-9
 TOLERANCE = 0.1
-SETTLED_SAMPLES = 3
+# The loop rings at about 70 kHz after a start, so the final value is only trusted once
+# five periods in a row agree.
+SETTLED_SAMPLES = 5
 DRIFT = 0.02
 STARTED_CURRENT = 1e-6
 
@@ -28,13 +30,13 @@ class NoStart(ValueError):
 
 
 def late_samples(data):
-    """Times and values of the core current 10 ns before every CLK rise."""
+    """Times and values of the core current 10 ns before every RCK rise, at the end of evaluate."""
     t = data["time"]
-    clk = data["v(clk)"]
-    high = float(clk.max())
+    rck = data["v(rck)"]
+    high = float(rck.max())
     if not high > 0:
-        raise NoStart("CLK never goes high")
-    times = measure.rising_edges(t, clk, high / 2) - SAMPLE_LEAD
+        raise NoStart("RCK never goes high")
+    times = measure.rising_edges(t, rck, high / 2) - SAMPLE_LEAD
     times = times[times >= t[0]]
     return times, np.interp(times, t, data[CURRENT])
 
@@ -56,7 +58,7 @@ def start_time(data, signal, fraction):
     after = times >= start
     times, current = times[after], current[after]
     if times.size < SETTLED_SAMPLES:
-        raise NoStart(f"{times.size} CLK periods after {signal} rises, "
+        raise NoStart(f"{times.size} RCK periods after {signal} rises, "
                       f"at least {SETTLED_SAMPLES} are needed")
 
     # Final value, and whether the run was long enough to show it
@@ -66,8 +68,8 @@ def start_time(data, signal, fraction):
     tail = current[-SETTLED_SAMPLES:]
     drift = float(tail.max() - tail.min()) / final
     if drift > DRIFT:
-        raise NoStart(f"core current still moves {100 * drift:.1f}% over the last "
-                      f"{SETTLED_SAMPLES} periods, so the run is too short")
+        raise NoStart(f"core current still moves {100 * drift:.1f}% over the last {SETTLED_SAMPLES} "
+                      f"periods and ends at {1e6 * final:.3f} uA, so it has not settled within the run")
 
     outside = np.flatnonzero(np.abs(current - final) > TOLERANCE * final)
     first = outside[-1] + 1 if outside.size else 0
@@ -80,7 +82,7 @@ def figures(folder):
     for name, filename, signal, fraction in CASES:
         path = Path(folder) / filename
         try:
-            data = waves.read(path, ["v(clk)", signal, CURRENT])
+            data = waves.read(path, ["v(rck)", signal, CURRENT])
             results.append((name, 1e6 * start_time(data, signal, fraction)))
         except ValueError as error:
             errors.append(f"{name}: {path}: {error}")

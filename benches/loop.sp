@@ -35,22 +35,37 @@ vt dt lt 0
 vp dp lp 0
 vpd vdd pds 0
 
-* charge step into VDRV late in evaluate
+* 10 fC into VDRV late in evaluate, once the core current is within about 1% of final
 ikick 0 kick pulse(0 {kick} 20.9u 1n 1n 20n 100u)
 vkick kick lp 0
 
 cload vref 0 1p
 
-.save v(rck) v(lp) i(vkick) v(vref) v(la) v(lb) v(search)
+.save v(rck) v(lp) i(vkick)
 
 .control
+* Each run with the step is compared with one without it, so what is left of the
+* start's own settling cancels.
 set wr_singlescale
 set wr_vecnames
-tran 5n 30u uic
-wrdata normal_base.dat v(rck) v(lp) i(vkick) v(vref) v(la) v(lb) v(search)
+
+* normal
+tran 5n 24.5u uic
+wrdata normal_base.dat v(rck) v(lp) i(vkick)
 alterparam kick=0.5u
 reset
-tran 5n 30u uic
-wrdata normal_kick.dat v(rck) v(lp) i(vkick) v(vref) v(la) v(lb) v(search)
+tran 5n 24.5u uic
+wrdata normal_kick.dat v(rck) v(lp) i(vkick)
+
+* search
+alterparam search=1
+alterparam kick=0
+reset
+tran 5n 24.5u uic
+wrdata search_base.dat v(rck) v(lp) i(vkick)
+alterparam kick=0.5u
+reset
+tran 5n 24.5u uic
+wrdata search_kick.dat v(rck) v(lp) i(vkick)
 .endc
 .end

@@ -40,34 +40,36 @@ vpd vdd pds 0
 * the next stage's gate
 cload vref 0 1p
 
-.save v(clk) v(en) v(vdd) i(vb)
+.save v(rck) v(en) v(vdd) i(vb)
 
 .control
+* The loop rings at about 70 kHz after a start, so each case runs long enough for its
+* last five periods to show the final current.
 set wr_singlescale
 set wr_vecnames
 
 * EN rises in the middle of a recharge
-tran 5n 8u uic
-wrdata startup_recharge.dat v(clk) v(en) i(vb)
+tran 5n 21.2u uic
+wrdata startup_recharge.dat v(rck) v(en) i(vb)
 
 * EN rises in mid-evaluate, 50 ns after the late window opens
 alterparam en_time=1.6u
 reset
-tran 5n 8.6u uic
-wrdata startup_evaluate.dat v(clk) v(en) i(vb)
+tran 5n 21.7u uic
+wrdata startup_evaluate.dat v(rck) v(en) i(vb)
 
-* as before, in the search configuration
+* as before, in the search configuration, which leaves the low-current state later
 alterparam search_on=1
 reset
-tran 5n 8.6u uic
-wrdata startup_search.dat v(clk) v(en) i(vb)
+tran 5n 28.2u uic
+wrdata startup_search.dat v(rck) v(en) i(vb)
 
 * supply ramps over 10 us with EN already high
 alterparam search_on=0
 alterparam en_time=1n
 alterparam ramp=10u
 reset
-tran 5n 16u uic
-wrdata startup_ramp.dat v(clk) v(vdd) i(vb)
+tran 5n 28.2u uic
+wrdata startup_ramp.dat v(rck) v(vdd) i(vb)
 .endc
 .end

@@ -1,4 +1,4 @@
-# WORKER NOTE (remove this line): before writing anything, read /tmp/artful/briefs/common.md, the rest of your brief: project context, machine limits, house style and two rules.
+import math
 import re
 import subprocess
 import sys
@@ -12,7 +12,8 @@ from artful import loop
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
 VDD = 1.2
-STEP_US = 5.3
+KICK_US = 8.9
+END_US = 12.5
 
 
 def rck(t, end):
@@ -21,102 +22,190 @@ def rck(t, end):
     for rise in range(1, int(end) + 1):
         corner_t += [rise - 0.0005, rise + 0.0005, rise + 0.0995, rise + 0.1005]
         corner_y += [0.0, VDD, VDD, 0.0]
-    return np.interp(t, corner_t, corner_y)
+    return np.array(corner_t), np.interp(t, corner_t, corner_y)
 
 
-def difference_corners(m, scale, end):
-    """V(vdrv) difference, exactly scale * m**n at the samples that count and wrong elsewhere."""
-    corner_t, corner_y = [0.0, STEP_US], [0.0, 0.0]
-    for rise in range(6, int(end) + 1):
+def kick(amplitude):
+    """20 ns current pulse late in evaluate, 1 ns edges."""
+    corner_t = np.array([0.0, KICK_US, KICK_US + 0.001, KICK_US + 0.02, KICK_US + 0.021])
+    return corner_t, np.array([0.0, 0.0, amplitude, amplitude, 0.0])
+
+
+def difference(m, scale, end):
+    """V(vdrv) difference, exactly scale * m**n at the late-evaluate samples from the
+    kicked period on, and wrong everywhere else after the kick."""
+    corner_t, corner_y = [0.0, KICK_US], [0.0, 0.0]
+    corner_t += [KICK_US + 0.01, KICK_US + 0.05]
+    corner_y += [7 * scale, -6 * scale]
+    first = int(KICK_US) + 1
+    for rise in range(first, int(end) + 1):
         sample = rise - 0.01
-        if rise == 6:
-            value = 5 * scale
-        elif rise <= 12:
-            value = scale * m ** (rise - 7)
-        else:
-            value = 3 * scale * (-1) ** rise
-        corner_t += [sample, sample + 0.005]
-        corner_y += [value, -4 * scale]
+        n = rise - first
+        value = scale * m ** n if n < loop.SAMPLES else 3 * scale * (-1) ** rise
+        corner_t += [sample - 0.005, sample, sample + 0.005, rise + 0.5]
+        corner_y += [-5 * scale, value, -4 * scale, 2 * scale]
     return np.array(corner_t), np.array(corner_y)
 
 
-def run_files(tmp_path, m, scale, end=15.5):
-    corner_t, corner_y = difference_corners(m, scale, end)
-    edges = np.concatenate([[k - 0.0005, k + 0.0005, k + 0.0995, k + 0.1005] for k in range(int(end) + 1)])
-    paths = []
-    for name, seed, perturbed in (("base.txt", 21, False), ("perturbed.txt", 22, True)):
-        rng = np.random.default_rng(seed)
-        t = np.unique(np.concatenate(([0.0, end], corner_t, edges[(edges > 0) & (edges < end)],
-                                      rng.uniform(0, end, 1500))))
-        vdrv = 0.7 + 0.05 * np.sin(2 * np.pi * 0.37 * t) + 0.01 * (t % 1.0)
-        if perturbed:
-            vdrv = vdrv + np.interp(t, corner_t, corner_y)
-        vref = 0.6 + 0.001 * np.sin(t)
-        data = np.column_stack((t * US, rck(t, end), vdrv, vref))
-        path = tmp_path / name
-        with open(path, "w") as handle:
-            handle.write(" time            v(rck)          v(vdrv)         v(vref)\n")
-            np.savetxt(handle, data, fmt="% .15e")
-        paths.append(path)
-    return paths
+def write_run(path, seed, end, step=None, current=0.0, drift=0.0):
+    rng = np.random.default_rng(seed)
+    edges, _ = rck(np.zeros(1), end)
+    kick_t, kick_i = kick(current)
+    points = [[0.0, end], edges, kick_t, rng.uniform(0, end, 1500)]
+    if step is not None:
+        points.append(step[0])
+    # both runs of a pair must hold the sample instants
+    points.append(np.arange(1, int(end) + 1) - 0.01)
+    t = np.unique(np.concatenate(points))
+    t = t[t <= end]
+    # wild inside each period, slow from one late-evaluate sample to the next
+    vdrv = 0.84 + 0.05 * np.sin(2 * np.pi * t) + 0.01 * (t % 1.0) + 2e-3 * np.sin(2 * np.pi * 0.05 * t)
+    vdrv = vdrv + drift * t
+    if step is not None:
+        vdrv = vdrv + np.interp(t, *step)
+    data = np.column_stack((t * US, rck(t, end)[1], vdrv, np.interp(t, kick_t, kick_i)))
+    with open(path, "w") as handle:
+        handle.write(" time            v(rck)          v(lp)           i(vkick)\n")
+        np.savetxt(handle, data, fmt="% .15e")
 
 
-def run(capsys, *args):
-    code = loop.main([str(arg) for arg in args])
+def run_folder(folder, m_normal, m_search, scale=3e-3, current=0.25e-6, end=END_US):
+    folder.mkdir(exist_ok=True)
+    for seed, (name, m) in enumerate((("normal", m_normal), ("search", m_search))):
+        write_run(folder / f"{name}_base.dat", 10 + seed, end)
+        write_run(folder / f"{name}_kick.dat", 20 + seed, end, difference(m, scale, end), current)
+    return folder
+
+
+def run(capsys, folder):
+    code = loop.main([str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
 
-def parse_m(out):
-    match = re.fullmatch(r"m = (-?\d+\.\d+)\n", out)
-    assert match, out
-    return float(match[1])
+def parse(out):
+    values = {}
+    for line in out.splitlines():
+        match = re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line)
+        assert match, out
+        values[match[1]] = float(match[2])
+    return values
 
 
-@pytest.mark.parametrize("m", [0.3, -0.41])
-@pytest.mark.parametrize("scale", [2e-3, -1e-3])
-@pytest.mark.parametrize("step", [STEP_US, 5.0])
-def test_multiplier(tmp_path, capsys, m, scale, step):
-    base, perturbed = run_files(tmp_path, m, scale)
-    code, out, err = run(capsys, base, perturbed, step * US)
+def margin(m):
+    return 90 - math.degrees(math.asin((1 - m) / 2))
+
+
+@pytest.mark.parametrize("m_normal, m_search", [(0.3, -0.2), (-0.2, 0.3), (-0.41, 0.05)])
+@pytest.mark.parametrize("scale, current", [(3e-3, 0.25e-6), (-2e-3, -0.25e-6)])
+def test_figures(tmp_path, capsys, m_normal, m_search, scale, current):
+    folder = run_folder(tmp_path / "run", m_normal, m_search, scale, current)
+    code, out, err = run(capsys, folder)
     assert code == 0, err
-    assert parse_m(out) == pytest.approx(m, abs=2e-6)
+    values = parse(out)
+    assert list(values) == ["m_normal", "step_normal_mv", "m_search", "step_search_mv", "pm_deg"]
+    assert values["m_normal"] == pytest.approx(m_normal, abs=2e-6)
+    assert values["m_search"] == pytest.approx(m_search, abs=2e-6)
+    assert values["step_normal_mv"] == pytest.approx(1e3 * scale, rel=1e-6)
+    assert values["pm_deg"] == pytest.approx(margin(min(m_normal, m_search)), abs=1e-4)
 
 
-def test_four_periods_after_step(tmp_path, capsys):
-    base, perturbed = run_files(tmp_path, -0.41, 2e-3, end=9.5)
-    code, out, err = run(capsys, base, perturbed, STEP_US * US)
+def test_margin_values():
+    assert loop.phase_margin_deg(0.0) == pytest.approx(60)
+    assert loop.phase_margin_deg(-0.41) == pytest.approx(45.17, abs=0.01)
+    assert loop.phase_margin_deg(0.5) == pytest.approx(75.52, abs=0.01)
+
+
+def test_high_m_is_printed(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.7, 0.1)
+    code, out, err = run(capsys, folder)
     assert code == 0, err
-    assert parse_m(out) == pytest.approx(-0.41, abs=2e-6)
+    values = parse(out)
+    assert values["m_normal"] == pytest.approx(0.7, abs=2e-6)
+    assert values["pm_deg"] == pytest.approx(margin(0.1), abs=1e-4)
 
 
-def test_three_periods_after_step(tmp_path, capsys):
-    base, perturbed = run_files(tmp_path, -0.41, 2e-3, end=8.5)
-    code, out, err = run(capsys, base, perturbed, STEP_US * US)
+@pytest.mark.parametrize("m_normal, m_search", [(-1.3, 0.1), (0.1, 1.2)])
+def test_growing_disturbance_fails(tmp_path, capsys, m_normal, m_search):
+    folder = run_folder(tmp_path / "run", m_normal, m_search)
+    code, out, err = run(capsys, folder)
+    values = parse(out)
+    assert code != 0 and "does not decay" in err
+    assert "pm_deg" not in values
+    assert values["m_normal"] == pytest.approx(m_normal, abs=2e-6)
+    assert values["m_search"] == pytest.approx(m_search, abs=2e-6)
+
+
+def test_missing_run(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    (folder / "search_kick.dat").unlink()
+    code, out, err = run(capsys, folder)
+    values = parse(out)
+    assert code != 0 and "search_kick.dat" in err
+    assert list(values) == ["m_normal", "step_normal_mv"]
+    assert values["m_normal"] == pytest.approx(0.2, abs=2e-6)
+
+
+def test_garbled_run(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    path = folder / "normal_base.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40] + " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    code, out, err = run(capsys, folder)
+    assert code != 0 and "normal_base.dat" in err
+    assert list(parse(out)) == ["m_search", "step_search_mv"]
+
+
+def test_too_few_periods(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1, end=11.5)
+    code, out, err = run(capsys, folder)
     assert code != 0 and out == ""
     assert "RCK periods" in err
 
 
-def test_unreadable_files(tmp_path, capsys):
-    base, perturbed = run_files(tmp_path, 0.3, 2e-3)
-    code, out, err = run(capsys, base, tmp_path / "absent.txt", STEP_US * US)
-    assert code != 0 and out == "" and "absent.txt" in err
-    lines = base.read_text().splitlines()
-    lines[40] = lines[40] + " 1.0"
-    base.write_text("\n".join(lines) + "\n")
-    code, out, err = run(capsys, base, perturbed, STEP_US * US)
-    assert code != 0 and out == "" and "base.txt" in err
+def test_kick_in_baseline(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    write_run(folder / "search_base.dat", 11, END_US, current=0.25e-6)
+    code, out, err = run(capsys, folder)
+    assert code != 0 and "carries a charge step" in err
+    assert "pm_deg" not in parse(out)
 
 
-def test_bad_step_time(tmp_path, capsys):
-    base, perturbed = run_files(tmp_path, 0.3, 2e-3)
-    code, out, err = run(capsys, base, perturbed, "5.3u")
-    assert code != 0 and out == "" and "5.3u" in err
+def test_drift_below_the_step_cancels(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    write_run(folder / "normal_base.dat", 10, END_US, drift=2e-3)
+    write_run(folder / "normal_kick.dat", 20, END_US, difference(0.2, 3e-3, END_US), 0.25e-6, drift=2e-3)
+    code, out, err = run(capsys, folder)
+    assert code == 0, err
+    assert parse(out)["m_normal"] == pytest.approx(0.2, abs=2e-6)
+
+
+def test_unsettled_baseline(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    # 4 mV a period against a 3 mV step
+    write_run(folder / "normal_base.dat", 10, END_US, drift=4e-3)
+    write_run(folder / "normal_kick.dat", 20, END_US, difference(0.2, 3e-3, END_US), 0.25e-6, drift=4e-3)
+    code, out, err = run(capsys, folder)
+    assert code != 0 and "has not settled" in err
+    values = parse(out)
+    assert "m_normal" not in values and "pm_deg" not in values
+    assert values["m_search"] == pytest.approx(-0.1, abs=2e-6)
+
+
+def test_no_kick(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", 0.2, -0.1)
+    write_run(folder / "normal_kick.dat", 20, END_US, difference(0.2, 3e-3, END_US), 0.0)
+    code, out, err = run(capsys, folder)
+    assert code != 0 and "no charge step" in err
+    assert "m_normal" not in parse(out)
 
 
 def test_command_line(tmp_path):
-    base, perturbed = run_files(tmp_path, 0.3, 2e-3)
-    result = subprocess.run([sys.executable, "-m", "artful.loop", str(base), str(perturbed), "5.3e-6"],
+    folder = run_folder(tmp_path / "run", 0.25, -0.3)
+    result = subprocess.run([sys.executable, "-m", "artful.loop", str(folder)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    assert parse_m(result.stdout) == pytest.approx(0.3, abs=2e-6)
+    values = parse(result.stdout)
+    assert values["m_normal"] == pytest.approx(0.25, abs=2e-6)
+    assert values["pm_deg"] == pytest.approx(margin(-0.3), abs=1e-4)

@@ -17,22 +17,22 @@ RAMP_US = 10.0
 
 
 def clock(t, amplitude):
-    """CLK high from 550 ns to 1050 ns of every period, 1 ns edges."""
-    rises = np.arange(0, END) + 0.55
-    corner_t, corner_y = [0.0], [0.0]
+    """RCK high for the first 100 ns of every period, 1 ns edges."""
+    rises = np.arange(0, END + 1)
+    corner_t, corner_y = [], []
     for rise in rises:
-        corner_t += [rise - 0.0005, rise + 0.0005, rise + 0.4995, rise + 0.5005]
+        corner_t += [rise - 0.0005, rise + 0.0005, rise + 0.0995, rise + 0.1005]
         corner_y += [0.0, 1.0, 1.0, 0.0]
     return amplitude * np.interp(t, corner_t, corner_y)
 
 
 def current(t, samples):
-    """Core current in uA that holds samples[k] from k - 0.2 us to k + 0.8 us, so the
-    sample 10 ns before the CLK rise at k + 0.55 us reads samples[k] and one taken at
-    the CLK fall or before the RCK rise reads samples[k + 1]."""
+    """Core current in uA that holds samples[k] from k - 0.5 us to k + 0.5 us, so the
+    sample 10 ns before the RCK rise at k us reads samples[k] and one taken at the CLK
+    rise reads samples[k + 1]."""
     corner_t, corner_y = [0.0], [samples[0]]
     for k in range(1, len(samples)):
-        corner_t += [k - 0.2 - 5e-7, k - 0.2 + 5e-7]
+        corner_t += [k - 0.5 - 5e-7, k - 0.5 + 5e-7]
         corner_y += [samples[k - 1], samples[k]]
     return np.interp(t, corner_t, corner_y) * UA
 
@@ -40,10 +40,10 @@ def current(t, samples):
 def grid(events, seed):
     periods = np.arange(0, END + 1)
     corners = np.concatenate((
-        periods + 0.55 - 0.0005, periods + 0.55 + 0.0005,
-        periods + 1.05 - 0.0005, periods + 1.05 + 0.0005,
-        periods - 0.2 - 5e-7, periods - 0.2 + 5e-7,
-        periods + 0.54, periods + 1.04, [0.0, END], events,
+        periods - 0.0005, periods + 0.0005,
+        periods + 0.0995, periods + 0.1005,
+        periods - 0.5 - 5e-7, periods - 0.5 + 5e-7,
+        periods - 0.01, periods + 0.54, [0.0, END], events,
     ))
     corners = corners[(corners >= 0) & (corners <= END)]
     rng = np.random.default_rng(seed)
@@ -53,28 +53,28 @@ def grid(events, seed):
 def enable_case(enable, samples, seed=3):
     t = grid([enable - 0.0005, enable + 0.0005], seed)
     en = VDD * np.interp(t, [0, enable - 0.0005, enable + 0.0005, END], [0, 0, 1, 1])
-    return {"time": t * US, "v(clk)": clock(t, VDD), "v(en)": en, "i(vb)": current(t, samples)}
+    return {"time": t * US, "v(rck)": clock(t, VDD), "v(en)": en, "i(vb)": current(t, samples)}
 
 
 def ramp_case(samples, seed=4):
     t = grid([RAMP_US], seed)
     vdd = VDD * np.clip(t / RAMP_US, 0, 1)
-    return {"time": t * US, "v(clk)": clock(t, vdd), "v(vdd)": vdd, "i(vb)": current(t, samples)}
+    return {"time": t * US, "v(rck)": clock(t, vdd), "v(vdd)": vdd, "i(vb)": current(t, samples)}
 
 
 def tail(values, length=int(END) + 1, final=4.0):
     return list(values) + [final] * (length - len(values))
 
 
-# Samples 10 ns before each CLK rise at k + 0.55 us, in uA; the final value is 4 uA and the
-# band 3.6 to 4.4 uA. Each comment gives the first sample from which the current stays in band.
-RECHARGE = tail([0, 0, 3.0, 3.7, 4.5, 4.2])         # 5.54 us, 4.49 us after EN at 1.05 us
-EVALUATE = tail([0, 0, 2.0, 3.0, 3.5])              # 5.54 us, 3.94 us after EN at 1.6 us
-SEARCH = tail([0, 0, 1.0, 3.3, 3.65, 4.3])          # 4.54 us, 2.94 us after EN at 1.6 us
-RAMP = tail([0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0])  # 10.54 us, 1.54 us after 90% VDD at 9 us
+# Samples 10 ns before each RCK rise at k us, in uA; the final value is 4 uA and the band
+# 3.6 to 4.4 uA. Each comment gives the first sample from which the current stays in band.
+RECHARGE = tail([0, 0, 3.0, 3.7, 4.5, 4.2])            # 4.99 us, 3.94 us after EN at 1.05 us
+EVALUATE = tail([0, 0, 2.0, 3.0, 3.5])                 # 4.99 us, 3.39 us after EN at 1.6 us
+SEARCH = tail([0, 0, 1.0, 3.3, 3.65, 4.3])             # 3.99 us, 2.39 us after EN at 1.6 us
+RAMP = tail([0, 0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0])  # 10.99 us, 1.99 us after 90% VDD at 9 us
 
-EXPECTED = {"start_recharge_us": 4.49, "start_evaluate_us": 3.94,
-            "start_search_us": 2.94, "start_ramp_us": 1.54}
+EXPECTED = {"start_recharge_us": 3.94, "start_evaluate_us": 3.39,
+            "start_search_us": 2.39, "start_ramp_us": 1.99}
 
 
 def write(path, columns, header="lower"):
@@ -121,19 +121,19 @@ def test_figures(tmp_path, capsys, header):
     assert list(figures) == ["start_us"] + list(EXPECTED)
     for name, value in EXPECTED.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
-    assert figures["start_us"] == pytest.approx(4.49, abs=1e-6)
+    assert figures["start_us"] == pytest.approx(3.94, abs=1e-6)
 
 
 def test_worst_is_the_latest_case(tmp_path, capsys):
-    # The recharge case starts first here and the ramp case last.
+    # Every case but the ramp starts within two periods here.
     early = tail([0, 0, 4.0])
-    late = tail([0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0, 3.0, 4.5, 3.0])
-    code, out, err = run(capsys, write_run(tmp_path, recharge=early, ramp=late))
+    late = tail([0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0, 3.0, 4.5])
+    code, out, err = run(capsys, write_run(tmp_path, recharge=early, evaluate=early, search=early, ramp=late))
     assert code == 0, err
     figures = parse(out)
-    assert figures["start_recharge_us"] == pytest.approx(2.54 - 1.05, abs=1e-6)
-    assert figures["start_ramp_us"] == pytest.approx(13.54 - 9.0, abs=1e-6)
-    assert figures["start_us"] == pytest.approx(4.54, abs=1e-6)
+    assert figures["start_recharge_us"] == pytest.approx(1.99 - 1.05, abs=1e-6)
+    assert figures["start_ramp_us"] == pytest.approx(11.99 - 9.0, abs=1e-6)
+    assert figures["start_us"] == pytest.approx(2.99, abs=1e-6)
 
 
 def test_samples_before_the_start_are_ignored(tmp_path, capsys):
@@ -141,7 +141,7 @@ def test_samples_before_the_start_are_ignored(tmp_path, capsys):
     early = tail([0, 0, 0, 4.0])
     code, out, err = run(capsys, write_run(tmp_path, ramp=early))
     assert code == 0, err
-    assert parse(out)["start_ramp_us"] == pytest.approx(9.54 - 9.0, abs=1e-4)
+    assert parse(out)["start_ramp_us"] == pytest.approx(9.99 - 9.0, abs=1e-4)
 
 
 def test_command_line(tmp_path):
@@ -149,7 +149,7 @@ def test_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "artful.startup", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
-    assert parse(result.stdout)["start_evaluate_us"] == pytest.approx(3.94, abs=1e-6)
+    assert parse(result.stdout)["start_evaluate_us"] == pytest.approx(3.39, abs=1e-6)
 
 
 # Faults
@@ -158,14 +158,14 @@ def test_command_line(tmp_path):
     (tail([0.0], final=0.0), "never started"),
     (tail([0.0], final=0.2), "never started"),
     ([-value for value in RECHARGE], "never started"),
-    ([0, 0] + [2.0 + 0.15 * k for k in range(15)], "too short"),
+    ([0, 0] + [2.0 + 0.15 * k for k in range(15)], "not settled"),
 ])
 def test_case_fails(tmp_path, capsys, samples, message):
     code, out, err = run(capsys, write_run(tmp_path, recharge=samples))
     assert code != 0
     figures = parse(out)
     assert "start_us" not in figures and "start_recharge_us" not in figures
-    assert figures["start_evaluate_us"] == pytest.approx(3.94, abs=1e-6)
+    assert figures["start_evaluate_us"] == pytest.approx(3.39, abs=1e-6)
     assert "start_recharge_us" in err and message in err
 
 
