@@ -1,7 +1,8 @@
 ARTFUL comparator offset by trim search, driven from the core's VO and tap networks
 
 * the core in its search configuration, with the mirror branches as current sources
-vdd vdd 0 {vdd}
+* supply up in 50 ns from all nodes at zero: the operating point of the core fails when cold
+vdd vdd 0 pwl(0 0 50n {vdd})
 ia vdd la 4u
 ib vdd lb 4u
 io vdd lo {4u*(1 + trim)}
@@ -35,7 +36,7 @@ while step < 14
   let mid = (low + high)/2
   alterparam trim = $&mid
   reset
-  tran 2n 1.1u
+  tran 2n 1.1u uic
   if v(cmp)[length(time)-1] > v(vdd)[length(time)-1]/2
     let high = mid
   else
