@@ -86,3 +86,97 @@ In each period RCK's high phase refreshes every mirror gate from VDRV while the
 input plates sit at VDD. In evaluate the plates follow VDRV. The amplifier's
 input pair runs only late in evaluate, after VA and VB have recovered from
 the recharge dip, and the start-up may act only then.
+
+Results
+-------
+
+Every figure below is from the CI run of ``signoff run signoff/vref.toml`` on
+2026-12-25 (commit 480420f), simulated on the schematic with estimated wire
+loads. The first circuit meets the main function at every corner but not yet
+the VREF window, the TC or the wake time at the corners. The open rows and
+their reasons are on the pending list, ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold (1.08 V, -40 C)
+     - ff_hot (1.32 V, 85 C)
+   * - Mirror error after the search (%)
+     - 2
+     - 0.51
+     - 1.02
+     - 0.82
+   * - VREF (mV)
+     - 560 to 640
+     - 619.1
+     - 523.2
+     - 662.3
+   * - VREF over 40 mismatch samples (mV)
+     - 560 to 640
+     - 601.3 to 636.4, sigma 9.4
+     -
+     -
+   * - Mirror error, worst of 40 samples (%)
+     - 2
+     - 1.73
+     -
+     -
+   * - Box TC, code held (ppm/C)
+     - 80
+     - 270
+     - no figure
+     - 994
+   * - Comparator offset, sigma of 40 samples (mV)
+     - 3
+     - 2.34
+     - 2.48
+     - 2.17
+   * - Ripple at 85 C (mV)
+     - 3
+     - 1.70
+     - 3.60
+     - 1.56
+   * - Enable to VREF within 0.5% (us)
+     - 20
+     - 18.7
+     - 21.7
+     - 20.7
+   * - Supply current (uA)
+     - 20
+     - 15.39
+     -
+     -
+   * - Loop phase margin (deg)
+     - 45
+     - 57.9
+     - no figure
+     - 58.1
+   * - Start-up (us)
+     - 10
+     - 13.39
+     - no figure
+     - 5.39
+
+Line regulation is not taken by the sign-off run, because the line deck sets
+its supplies itself. Run alone at tt, the deck gives 599.3 mV at 1.08 V and
+636.9 mV at 1.32 V, 37.7 mV apart against the stretch goal of 2 mV.
+
+Curves
+------
+
+.. figure:: img/wake_tt.png
+
+   Wake at tt from power-down with C_hold empty: EN rises at 2.3 us, the
+   search runs from 6 to 13 us with VREF held, and READY rises four periods
+   later. From the wake bench of the CI run.
+
+.. figure:: img/tc.png
+
+   VREF against temperature with code 32 held, found by the search at 27 C.
+   From the tc bench of the CI run at tt and ff_hot. At ss_cold the bench gave
+   no figure, because VREF had not settled at 27 C after 40 us.
+
+The plots are written by ``doc/plots.py`` from the run folders of that run.

@@ -126,6 +126,8 @@ Status
 ------
 
 The amplifier in use is the first one. The hold_offset row stays on the
-pending list with its figure of -9.69 mV. The next step is the symmetric load
+pending list with its figure of -9.69 mV. The offset's drift is most of the
+270 ppm/C that the tc bench finds at tt, and its supply dependence most of
+the 37.7 mV of the line bench. The next step is the symmetric load
 together with a start-up that releases the core nearer its working current,
 so that the loop keeps its settling time without the offset's help.

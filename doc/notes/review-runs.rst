@@ -1,0 +1,101 @@
+Design-review runs outside CI
+=============================
+
+Four runs that the design review asks for are kept in ``runs/review.toml`` and
+run with ``make review`` (``signoff sim runs/review.toml NAME --corner tt``).
+They are diagnostics, not rows, and CI does not run them. The figures below
+are from one ``make review`` pass at tt on 2026-12-25, with the netlists that
+commit 480420f holds; the pass took 19 min 28 s.
+
+R2, clock rate (r2)
+-------------------
+
+The macro wakes at 1 MHz, powers down and wakes again at 0.5 MHz in one
+transient, because the co-simulated logic cannot be restarted after a reset.
+Both wakes find code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - 1 MHz
+     - 0.5 MHz
+   * - VREF (mV)
+     - 619.37
+     - 613.78
+   * - Mirror error, signed (%)
+     - -0.51
+     - -1.24
+   * - VA - VB while C_hold tracks (mV)
+     - -9.6
+     - -9.2
+
+VREF moves by 5.58 mV against the 1 mV that the review asks for, so this
+stays on the pending list. The amplifier's input difference hardly changes
+with the rate, so the shift is not plate charge through the pair. The mirror
+error changes by 0.7%, and its cause has not been traced yet.
+
+R5, comparator inputs (r5)
+--------------------------
+
+Search configuration with the code held, V(VO) - V(tap) averaged over the last
+5 us of 50 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - At the strobe (mV)
+     - End of evaluate (mV)
+     - Difference (mV)
+   * - 0
+     - -144.42
+     - -147.81
+     - 3.40
+   * - 32
+     - -1.06
+     - -2.71
+     - 1.65
+   * - 63
+     - 151.89
+     - 153.74
+     - -1.85
+
+The review asks for agreement within 0.6 mV. At code 32 the difference is
+4.1 mV 300 ns into the period and -0.1 mV at 500 ns, and it still moves at the
+strobe, so the inputs have not recovered from the recharge dip by 550 ns.
+This stays on the pending list.
+
+R6, offset sensitivity (r6)
+---------------------------
+
+1 mV of delvto on the amplifier's input device xn1, set with ``alter`` on the
+kit's PSP instance after the reset, moves VREF from 619.35 to 624.10 mV, by
+4.75 mV. The review expects about 5.5 mV. The run needs 36 us for VREF to
+settle; at 17 us the shift still reads 4.41 mV.
+
+R8, output conductance of branch O (r8)
+---------------------------------------
+
+The clocks run at code 32, and O's drain is forced to five levels, each held
+for eight periods and averaged over the last four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DO (V)
+     - 0.50
+     - 0.555
+     - 0.61
+     - 0.665
+     - 0.72
+   * - I(DO) (uA)
+     - 4.1393
+     - 4.1348
+     - 4.1288
+     - 4.1222
+     - 4.1147
+
+The fit gives 2.72 %/V, under the 3 %/V of the review, but the step nearest
+0.50 V (VSD 0.48 to 0.535 V) is 3.28 %/V. The run has not been made at ss_cold
+and ff_hot yet.
