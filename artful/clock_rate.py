@@ -1,11 +1,10 @@
 """Wake figures at two clock rates from one run that wakes, powers down and wakes again."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from artful import measure, wake, waves
+from artful import measure, wake
 
 RATES = ("1mhz", "500khz")
 SPREAD_PERIODS = 8
@@ -63,18 +62,9 @@ def figures(data):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.clock_rate",
-                                     description="Print the figures of a wake at 1 MHz and one at 0.5 MHz.")
-    parser.add_argument("file", help="wrdata file holding both wakes, with the wake bench's columns")
-    args = parser.parse_args(argv)
-    try:
-        result = figures(waves.read(args.file, wake.COLUMNS))
-    except ValueError as error:
-        print(f"artful.clock_rate: {args.file}: {error}", file=sys.stderr)
-        return 1
-    for name, value in result:
-        print(f"{name} = {value:.6f}")
-    return 0
+    return wake.report(argv, "artful.clock_rate",
+                       "Print the figures of a wake at 1 MHz and one at 0.5 MHz.",
+                       "wrdata file holding both wakes, with the wake bench's columns", figures)
 
 
 if __name__ == "__main__":

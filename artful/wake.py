@@ -102,19 +102,25 @@ def figures(data):
     ]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.wake",
-                                     description="Print the wake bench figures.")
-    parser.add_argument("file", help="wrdata file of the wake bench")
+def report(argv, module, description, file_help, compute):
+    """Command line of a post step: read one wrdata file with the wake bench's columns and
+    print the figures that compute returns, or the reason there are none."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("file", help=file_help)
     args = parser.parse_args(argv)
     try:
-        result = figures(waves.read(args.file, COLUMNS))
+        result = compute(waves.read(args.file, COLUMNS))
     except ValueError as error:
-        print(f"artful.wake: {args.file}: {error}", file=sys.stderr)
+        print(f"{module}: {args.file}: {error}", file=sys.stderr)
         return 1
     for name, value in result:
         print(f"{name} = {value:.6f}")
     return 0
+
+
+def main(argv=None):
+    return report(argv, "artful.wake", "Print the wake bench figures.",
+                  "wrdata file of the wake bench", figures)
 
 
 if __name__ == "__main__":

@@ -10,27 +10,17 @@ from string import Template
 import numpy as np
 import pytest
 
+from signals import VDD, logic
+
 from artful import tc
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 US = 1e-6
-VDD = 1.2
 
 # VREF at each temperature in two orders: the highest and lowest swap places, and the 27 C value differs
 COLD_HIGH = {-40: 0.6008, -10: 0.6021, 27: 0.6000, 55: 0.6012, 85: 0.5990}
 COLD_LOW = {-40: 0.6190, -10: 0.6179, 27: 0.6200, 55: 0.6188, 85: 0.6210}
-
-
-def logic(t, initial, toggles):
-    """Logic level with 1 ns edges centred on the toggle times (us)."""
-    level = initial
-    corner_t, corner_y = [0.0], [initial * VDD]
-    for toggle in sorted(toggles):
-        corner_t += [toggle - 0.0005, toggle + 0.0005]
-        corner_y += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    return np.interp(t, corner_t, corner_y)
 
 
 def clock(t, first_rise, end):

@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from signals import VDD, logic
+
 from artful import wake
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
-VDD = 1.2
 I_REF = 10e-6
 
 NAMES = ["vref_mv", "ripple_mv", "settle_us", "err_pct", "err_signed_pct", "raw_err_pct",
@@ -26,17 +27,6 @@ NORMAL = dict(end=30.5, enable=2.3, search=3.05, search_end=10.05, ready=10.06,
 # Every error, the settling and the edges in the other direction.
 SWAPPED = dict(NORMAL, step=-0.06, err=-0.3, err_before=-1.0, raw=7.0, strobe=0.8,
                idd=8e-6, startup_peak=100e-9, ripple=3e-3, offset=-0.7e-3, header="upper")
-
-
-def logic(t, initial, toggles):
-    """Logic level with 1 ns edges centred on the toggle times (us)."""
-    level = initial
-    corner_t, corner_y = [0.0], [initial * VDD]
-    for toggle in sorted(toggles):
-        corner_t += [toggle - 0.0005, toggle + 0.0005]
-        corner_y += [level * VDD, (1 - level) * VDD]
-        level = 1 - level
-    return np.interp(t, corner_t, corner_y)
 
 
 def steps(t, initial, transitions):
