@@ -118,7 +118,7 @@ review``), unless a row names another run.
      - -9.69 mV at 27 C and -11.29 mV at 85 C (pending). With a 0.5/16 um
        load the difference is -2.32 and -2.21 mV, so the dip itself is kept
        out, but the amplifier in use has a systematic offset that drifts.
-       Eight amplifiers were tried (amplifier note).
+       The variants tried are in the amplifier note.
    * - Second reading, 2
      - READY can rise with VREF about 3% off when cold, and no row held it.
      - READY wrong at a corner
