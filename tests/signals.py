@@ -1,4 +1,6 @@
-"""Test signals shared by the measurement tests."""
+"""Signals, wrdata files and figure parsing shared by the measurement tests."""
+
+import re
 
 import numpy as np
 
@@ -14,3 +16,27 @@ def logic(t, initial, toggles):
         corner_y += [level * VDD, (1 - level) * VDD]
         level = 1 - level
     return np.interp(t, corner_t, corner_y)
+
+
+def write(path, columns, header="lower"):
+    """wrdata file of the given columns, with the vector names in lower or upper case."""
+    names = list(columns)
+    if header == "upper":
+        names = [name.upper() for name in names]
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="% .15e")
+    return path
+
+
+FIGURE_LINE = r"(\w+) = (-?\d+\.\d+)"
+
+
+def parse(out, pattern=FIGURE_LINE):
+    """The name = value lines of a post step's output, every line one."""
+    figures = {}
+    for line in out.splitlines():
+        match = re.fullmatch(pattern, line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match[1]] = float(match[2])
+    return figures

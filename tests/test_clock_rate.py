@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from artful import clock_rate
-from test_wake import NAMES, NORMAL, ROOT, US, expected, logic, parse, synthesise, write
+from signals import logic, parse, write
+from test_wake import NAMES, NORMAL, ROOT, US, expected, synthesise
 
 # The second wake is the same synthetic run with every time doubled, starting at 31 us,
 # and settling 1.2 mV higher.

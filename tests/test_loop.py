@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from artful import loop
+from signals import parse
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
@@ -81,15 +81,6 @@ def run(capsys, folder):
     code = loop.main([str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
-
-
-def parse(out):
-    values = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line)
-        assert match, out
-        values[match[1]] = float(match[2])
-    return values
 
 
 def margin(m):

@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +6,7 @@ import numpy as np
 import pytest
 
 from artful import startup
+from signals import parse, write
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
@@ -77,16 +77,6 @@ EXPECTED = {"start_recharge_us": 3.94, "start_evaluate_us": 3.39,
             "start_search_us": 2.39, "start_ramp_us": 1.99}
 
 
-def write(path, columns, header="lower"):
-    names = list(columns)
-    if header == "upper":
-        names = [name.upper() for name in names]
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="% .15e")
-    return path
-
-
 def write_run(folder, recharge=RECHARGE, evaluate=EVALUATE, search=SEARCH, ramp=RAMP, header="lower"):
     write(folder / "startup_recharge.dat", enable_case(1.05, recharge), header)
     write(folder / "startup_evaluate.dat", enable_case(1.6, evaluate), header)
@@ -99,15 +89,6 @@ def run(capsys, folder):
     code = startup.main([str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
-
-
-def parse(out):
-    figures = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line)
-        assert match, f"not a figure line: {line!r}"
-        figures[match[1]] = float(match[2])
-    return figures
 
 
 # Figures

@@ -10,6 +10,7 @@ from string import Template
 import numpy as np
 import pytest
 
+import signals
 from signals import VDD, logic
 
 from artful import tc
@@ -316,12 +317,7 @@ def fake_run(tmp_path, mode="good", table=COLD_HIGH):
 
 
 def parse(out):
-    figures = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?\d+(?:\.\d+)?)", line)
-        assert match, f"not a figure line: {line!r}"
-        figures[match[1]] = float(match[2])
-    return figures
+    return signals.parse(out, r"(\w+) = (-?\d+(?:\.\d+)?)")
 
 
 @pytest.mark.parametrize("table", [COLD_HIGH, COLD_LOW], ids=["cold high", "cold low"])

@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from signals import VDD, logic
+from signals import VDD, logic, parse, write
 
 from artful import wake
 
@@ -143,30 +142,10 @@ def expected(case):
     }
 
 
-def write(path, columns, header="lower"):
-    names = list(columns)
-    if header == "upper":
-        names = [name.upper() for name in names]
-    data = np.column_stack(list(columns.values()))
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(handle, data, fmt="% .15e")
-    return path
-
-
 def run(capsys, path):
     code = wake.main([str(path)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
-
-
-def parse(out):
-    figures = {}
-    for line in out.splitlines():
-        match = re.fullmatch(r"(\w+) = (-?\d+\.\d+)", line)
-        assert match, f"not a figure line: {line!r}"
-        figures[match[1]] = float(match[2])
-    return figures
 
 
 # Figures
