@@ -6,7 +6,7 @@ Failure
 
 In calibrated steady state the amplifier holds VA - VB at -9.69 mV at 27 C and
 -11.29 mV at 85 C, averaged over the window in which C_hold tracks VO (the
-hold_offset figure of the wake bench at tt). The project row holds it to
+hold_offset figure of the wake bench at tt, schematic). The project row holds it to
 0.5 mV, because VREF moves by about 5.5 times that difference, and the part
 that changes with temperature costs the TC budget.
 
@@ -31,8 +31,10 @@ Attempts
 --------
 
 Every figure below is from the wake bench at tt (``signoff sim
-signoff/vref.toml wake --corner tt --samples 0``) with the rest of the macro
-unchanged.
+signoff/vref.toml wake --corner tt --samples 0``) on the schematic, with the
+rest of the macro unchanged. The DC offsets quoted for single amplifiers come
+from a hand-run ngspice DC sweep of vref_amp alone at tt, with the output
+stage loaded by 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +128,9 @@ Status
 ------
 
 The amplifier in use is the first one. The hold_offset row stays on the
-pending list with its figure of -9.69 mV. The offset's drift is most of the
-270 ppm/C that the tc bench finds at tt, and its supply dependence most of
-the 37.7 mV of the line bench. The next step is the symmetric load
+pending list with its figure of -9.69 mV. The offset's drift is, by estimate, most of the
+270 ppm/C that the tc bench finds at tt in the CI run (schematic), and its
+supply dependence most of the 37.7 mV that the line bench prints at tt
+(``signoff sim signoff/vref.toml line --corner tt``, schematic). The next step is the symmetric load
 together with a start-up that releases the core nearer its working current,
 so that the loop keeps its settling time without the offset's help.

@@ -4,7 +4,7 @@ Recharge does not copy VDRV onto the gates
 Failure
 -------
 
-The loop is slow for large steps. In the wake bench at tt the core carries
+The loop is slow for large steps. In the wake bench at tt (schematic) the core carries
 2.8 uA 1.7 us after EN and reaches its working 4.2 uA only 7 us later, so the
 search starts while the current still rises. After the search VREF dips by
 about 6 mV and takes some six periods to return, and several amplifier
@@ -15,8 +15,8 @@ Cause
 -----
 
 The plan has each recharge tie every gate to VDRV, so that VDRV is copied
-onto the gates. A transient of the loop bench deck at tt, code 32, with the
-gates, VDRV and x saved (12 us, steady state from about 9 us) shows that this
+onto the gates. A transient of the loop bench deck at tt on the schematic, code 32, with
+the gates, VDRV and x saved (12 us, steady state from about 9 us) shows that this
 does not happen. At the end of evaluate VDRV is 0.821 V and the gates 0.703 V.
 When RCK rises the plates go to VDD and lift the gates to 0.762 V, the switches
 close, and VDRV falls to the gates (0.755 V) instead of the gates rising to
@@ -35,7 +35,7 @@ tied to VDRV during the recharge, works as a diode, makes the start much
 faster: the core is at 5.6 uA 1.7 us after EN instead of 2.8 uA. The loop
 then settles with VB 6 mV above VA and VREF at 644 mV, drifting down by
 about 1 mV a period until the end of the run, and the hold_offset figure
-becomes -13.4 mV (wake bench at tt). The loop's gain and compensation would
+becomes -13.4 mV (wake bench at tt, schematic). The loop's gain and compensation would
 have to be set again around the stiffer VDRV, which was not done.
 
 With the symmetric amplifier load of the standing-input-difference note as
@@ -51,6 +51,6 @@ Status
 ------
 
 The macro keeps the first loop. The slow mode stays, and the rows that it
-costs (line regulation and the amplifier's standing input difference) are on
-the pending list. A VDRV that is held during the recharge, with the loop
+costs (wake_time, startup and ready_error at the corners, and the loop bench's
+missing figure at ss_cold) are on the pending list. A VDRV that is held during the recharge, with the loop
 compensated around it, is the next step.

@@ -4,8 +4,8 @@ Design-review runs outside CI
 Four runs that the design review asks for are kept in ``runs/review.toml`` and
 run with ``make review`` (``signoff sim runs/review.toml NAME --corner tt``).
 They are diagnostics, not rows, and CI does not run them. The figures below
-are from one ``make review`` pass at tt on 2026-12-25, with the netlists that
-commit 480420f holds; the pass took 19 min 28 s.
+are from one ``make review`` pass at tt on 2026-12-25, simulated on the
+schematic with the netlists that commit 480420f holds; the pass took 19 min 28 s.
 
 R2, clock rate (r2)
 -------------------
