@@ -92,7 +92,7 @@ Results
 
 Every figure below is from the CI run of ``signoff run signoff/vref.toml`` on
 2026-12-25 (commit 480420f), simulated on the schematic with estimated wire
-loads. The first circuit meets the main function at every corner but not yet
+loads. The CI run of commit 4e1c3a0 gave the same figures. The first circuit meets the main function at every corner but not yet
 the VREF window, the TC or the wake time at the corners. The open rows and
 their reasons are on the pending list, ``signoff/pending``.
 

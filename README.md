@@ -40,7 +40,8 @@ and each design failure met so far has a short note in `doc/notes/`.
 ## Results
 
 Figures from the CI run of `signoff run signoff/vref.toml` on 2026-12-25
-(commit 480420f, verdict SIGNOFF OPEN), every one simulated on the schematic
+(commit 480420f, verdict SIGNOFF OPEN; the CI run of commit 4e1c3a0 gave the
+same figures), every one simulated on the schematic
 with estimated wire loads; no block is drawn yet. Rows that a corner's bench
 could not measure name the reason in `signoff/pending`, which also lists each
 unmet row.
@@ -75,7 +76,7 @@ unmet row.
 
 The line deck itself prints 37.7 mV at tt (`signoff sim signoff/vref.toml line
 --corner tt`). One wake run at tt took 88 s on one thread in that run, and the whole
-of CI took 19 min 54 s on 8 cores.
+of CI took 19 min 54 s on 8 cores (20 min 10 s for commit 4e1c3a0).
 
 ## Use
 
