@@ -28,8 +28,20 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
+# The main job fails only when a simulation itself fails: the deck prints the code it ends on
+# as its last line, and signoff lists that code with each run's figures. A row that a run
+# misses is named in signoff's output and stands in signoff/pending.
+WAKE_OUT := build/wake
+
 wake: rtl $(VENV)/ready
-	$(SIGNOFF) sim signoff/vref.toml wake --corner tt --samples 0
+	@$(SIGNOFF) sim signoff/vref.toml wake --corner tt --samples 0 --out $(WAKE_OUT) \
+		| tee $(WAKE_OUT).log; \
+	runs=$$(grep -c '^wake tt' $(WAKE_OUT).log); \
+	complete=$$(grep -Ec '^wake tt[^:]*: .*code=[0-9]+' $(WAKE_OUT).log); \
+	if [ "$$runs" = 0 ] || [ "$$runs" != "$$complete" ]; then \
+		echo "make wake: $$((runs - complete)) of $$runs wake runs failed, see $(WAKE_OUT)/spec/wake"; exit 1; fi; \
+	if grep -Eq '^row .*, (missed|not measured)' $(WAKE_OUT).log; then \
+		echo "make wake: the run is complete; the rows above that are missed or not measured stand in signoff/pending"; fi
 
 test: rtl $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

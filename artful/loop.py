@@ -12,7 +12,8 @@ CONFIGURATIONS = ("normal", "search")
 # V(LP) is the amplifier output VDRV
 COLUMNS = ["time", "v(rck)", "v(lp)", "i(vkick)"]
 SAMPLE_LEAD = 10e-9
-SAMPLES = 4
+# A slow mode of the loop (a ring of 15 periods, say) only shows over many periods
+MIN_PERIODS = 20
 # Between two of its samples the baseline may move by less than the step, or the loop is
 # still starting and its gain is not the settled one.
 SETTLED_DRIFT = 1.0
@@ -36,8 +37,9 @@ def _sample(data, times, path):
 
 
 def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
-    """m of the V(lp) difference (VDRV) sampled late in evaluate, from the period that
-    holds the charge step on, and the first of those differences."""
+    """Slowest mode of the V(lp) difference (VDRV) sampled late in evaluate over every
+    period from the charge step to the end of the run: its complex per-period multiplier,
+    the number of modes fitted, and the first of those differences."""
     t_kick, peak = _kick_end(kicked, kicked_name)
     if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
         raise ValueError(f"{base_name}: the baseline carries a charge step")
@@ -47,11 +49,10 @@ def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
     rises = measure.rising_edges(t, rck, float(rck.max()) / 2)
     samples = rises - SAMPLE_LEAD
     samples = samples[samples > t_kick]
-    if samples.size < SAMPLES:
+    if samples.size < MIN_PERIODS:
         raise ValueError(f"{base_name}: {samples.size} RCK periods after the charge step "
-                         f"at {t_kick:g} s, {SAMPLES} are needed")
+                         f"at {t_kick:g} s, {MIN_PERIODS} are needed")
 
-    samples = samples[:SAMPLES]
     baseline = _sample(base, samples, base_name)
     difference = _sample(kicked, samples, kicked_name) - baseline
     step = float(difference[0])
@@ -59,7 +60,8 @@ def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
     if not drift < SETTLED_DRIFT * abs(step):
         raise ValueError(f"{base_name}: the baseline moves by {1e3 * drift:.3f} mV in one period "
                          f"against a step of {1e3 * step:.3f} mV, so the loop has not settled")
-    return measure.sampled_ratio(difference), step
+    mode, modes = measure.slowest_mode(difference)
+    return mode, modes, step
 
 
 def phase_margin_deg(m):
@@ -77,12 +79,17 @@ def figures(folder):
         base_path = Path(folder) / f"{name}_base.dat"
         kicked_path = Path(folder) / f"{name}_kick.dat"
         try:
-            m, step = multiplier(waves.read(base_path, COLUMNS), waves.read(kicked_path, COLUMNS),
-                                 base_path, kicked_path)
+            mode, modes, step = multiplier(waves.read(base_path, COLUMNS),
+                                           waves.read(kicked_path, COLUMNS), base_path, kicked_path)
         except ValueError as error:
             errors.append(f"{name}: {error}")
             continue
+        m = measure.equivalent_multiplier(mode)
         results.append((f"m_{name}", m))
+        results.append((f"modes_{name}", modes))
+        cycle = measure.ring_periods(mode)
+        if cycle is not None:
+            results.append((f"ring_{name}_periods", cycle))
         results.append((f"step_{name}_mv", 1e3 * step))
         try:
             margins.append(phase_margin_deg(m))

@@ -116,17 +116,71 @@ def mirror_error_pct(t, i_out, i_ref, t0, t1):
     return 100 * (window_average(t, i_out, t0, t1) / reference - 1)
 
 
-def sampled_ratio(d):
-    """Least-squares multiplier m of d[n + 1] = m * d[n]."""
+def _prediction(d, order):
+    """Coefficients and residual power of the least-squares linear prediction
+    d[n] = c1 d[n-1] + ... + cp d[n-p] of the given order."""
+    past = np.column_stack([d[order - 1 - k:d.size - 1 - k] for k in range(order)])
+    coefficients = np.linalg.lstsq(past, d[order:], rcond=None)[0]
+    residual = d[order:] - past @ coefficients
+    return coefficients, float(np.sum(residual ** 2))
+
+
+def slowest_mode(d, most_modes=3, gain=4.0, floor=0.02):
+    """Per-period multiplier of the slowest mode in the samples d[n] of a decaying
+    disturbance, as a complex number, and the number of modes fitted.
+
+    The modes are the roots of a least-squares linear prediction (Prony). One more mode is
+    fitted only where it cuts the residual power by more than gain, so numerical noise is
+    not fitted as a mode, and a mode that stays under floor times the largest sample is
+    taken as noise too."""
     d = np.asarray(d, dtype=float)
-    if d.ndim != 1 or d.size < 3:
-        raise ValueError(f"{d.size} deviations, at least 3 are needed")
+    if d.ndim != 1 or d.size < 3 * most_modes + 1:
+        raise ValueError(f"{d.size} samples, at least {3 * most_modes + 1} are needed")
     if not np.isfinite(d).all():
-        raise ValueError("deviations hold NaN or infinity")
-    power = float(np.sum(d[:-1] ** 2))
-    if power == 0:
-        raise ValueError("deviations are all zero")
-    return float(np.sum(d[:-1] * d[1:]) / power)
+        raise ValueError("samples hold NaN or infinity")
+    scale = float(np.abs(d).max())
+    if scale == 0:
+        raise ValueError("samples are all zero")
+
+    order = 1
+    coefficients, residual = _prediction(d, 1)
+    for more in range(2, most_modes + 1):
+        # a fit within a millionth of the step leaves nothing for another mode
+        if residual <= (1e-6 * scale) ** 2 * d.size:
+            break
+        trial, trial_residual = _prediction(d, more)
+        if trial_residual * gain < residual:
+            order, coefficients, residual = more, trial, trial_residual
+    roots = np.roots(np.concatenate(([1.0], -coefficients)))
+
+    # Amplitudes of the modes, and the slowest one above the noise
+    powers = np.vander(roots, d.size, increasing=True).T
+    amplitudes = np.linalg.lstsq(powers, d.astype(complex), rcond=None)[0]
+    peaks = np.abs(amplitudes) * np.maximum(1.0, np.abs(roots) ** (d.size - 1))
+    real = peaks >= floor * scale
+    if not real.any():
+        raise ValueError("no mode rises above the noise floor")
+    candidates = roots[real]
+    return complex(candidates[np.argmax(np.abs(candidates))]), order
+
+
+def ring_periods(z):
+    """Periods in one cycle of the ring of mode z, or None for a real z."""
+    z = complex(z)
+    if abs(z.imag) <= 1e-12 * abs(z):
+        return None
+    return 2 * math.pi / abs(math.atan2(z.imag, z.real))
+
+
+def equivalent_multiplier(z):
+    """Real per-period multiplier with the damping of mode z. A real z is its own. A ring
+    (complex z = r exp(j theta)) decays by r^(pi/theta) in each half of its cycle, as a
+    mode of multiplier -r^(pi/theta) does in each period, so that is its multiplier."""
+    z = complex(z)
+    cycle = ring_periods(z)
+    if cycle is None:
+        return z.real
+    return -abs(z) ** (cycle / 2)
 
 
 def phase_margin_deg(m):

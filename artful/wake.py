@@ -8,12 +8,24 @@ from artful import measure, waves
 COLUMNS = ["time", "v(rck)", "v(en)", "v(clk)", "v(search)", "v(ready)",
            "v(vref)", "i(vb)", "i(vo)", "i(vdd)", "i(vpd)", "v(la)", "v(xdut.xcore.vb)"]
 SETTLE_TOLERANCE = 0.005
+# The last two period averages of VREF must agree this closely, in %, before any figure of the
+# calibrated steady state is printed.
+SETTLED_DRIFT_PCT = 0.05
 STROBE_WINDOW = 400e-9
 RAW_STROBE_DELAY = 1e-6
 
 
 class MissingEvent(ValueError):
     pass
+
+
+class Unsettled(ValueError):
+    """VREF still moves at the end of the run. partial holds the figures that do not
+    depend on the calibrated steady state."""
+
+    def __init__(self, message, partial):
+        super().__init__(message)
+        self.partial = partial
 
 
 def _first(edges, after, event):
@@ -42,6 +54,11 @@ def figures(data):
     if periods.size < 4:
         raise MissingEvent(f"fewer than 3 RCK periods after EN rises ({max(periods.size - 1, 0)})")
     last = (periods[-2], periods[-1])
+    vref_avg = measure.window_average(t, vref, *last)
+    vref_before = measure.window_average(t, vref, periods[-3], periods[-2])
+    if not vref_before > 0:
+        raise MissingEvent(f"VREF averages {1e3 * vref_before:g} mV in the last period but one")
+    drift = 100 * (vref_avg / vref_before - 1)
     search = _first(measure.rising_edges(t, data["v(search)"], threshold), enable,
                     "SEARCH never rises after EN")
     search_end = _first(measure.falling_edges(t, data["v(search)"], threshold), search,
@@ -49,8 +66,32 @@ def figures(data):
     ready = _first(measure.rising_edges(t, data["v(ready)"], threshold), enable,
                    "READY never rises after EN")
 
+    # Strobes of the search
+    raw_strobe = _first(clk, search + RAW_STROBE_DELAY,
+                        "no CLK rise 1 us or more after SEARCH rises")
+    raw_error = measure.mirror_error_pct(t, branch_o, branch_b,
+                                         raw_strobe - STROBE_WINDOW, raw_strobe)
+    strobes = clk[(clk > search) & (clk < search_end)]
+    if strobes.size == 0:
+        raise MissingEvent("no CLK rise while SEARCH is high")
+    strobe_error = measure.mirror_error_pct(t, branch_o, branch_b,
+                                            strobes[-1] - STROBE_WINDOW, strobes[-1])
+    search_figures = [
+        ("raw_err_pct", abs(raw_error)),
+        ("raw_err_signed_pct", raw_error),
+        ("strobe_err_pct", strobe_error),
+        ("ready_us", 1e6 * (ready - enable)),
+        ("search_us", 1e6 * (search - enable)),
+        ("search_end_us", 1e6 * (search_end - enable)),
+        ("vref_drift_pct", drift),
+    ]
+    if abs(drift) > SETTLED_DRIFT_PCT:
+        raise Unsettled(f"VREF moves {drift:+.4f}% between the last two RCK periods "
+                        f"(at most {SETTLED_DRIFT_PCT}%), so the run ends before VREF has "
+                        f"settled and no figure of the calibrated steady state is printed",
+                        search_figures)
+
     # Calibrated steady state
-    vref_avg = measure.window_average(t, vref, *last)
     ripple = measure.peak_to_peak(t, vref, *last)
     settle = measure.settle_time(t, vref, rck, enable, SETTLE_TOLERANCE)
     error = measure.mirror_error_pct(t, branch_o, branch_b, *last)
@@ -63,17 +104,6 @@ def figures(data):
         raise MissingEvent("no CLK rise in the last full RCK period")
     hold_offset = measure.window_average(t, data["v(la)"] - data["v(xdut.xcore.vb)"],
                                          float(last_strobe[0]), last[1])
-
-    # Strobes of the search
-    raw_strobe = _first(clk, search + RAW_STROBE_DELAY,
-                        "no CLK rise 1 us or more after SEARCH rises")
-    raw_error = measure.mirror_error_pct(t, branch_o, branch_b,
-                                         raw_strobe - STROBE_WINDOW, raw_strobe)
-    strobes = clk[(clk > search) & (clk < search_end)]
-    if strobes.size == 0:
-        raise MissingEvent("no CLK rise while SEARCH is high")
-    strobe_error = measure.mirror_error_pct(t, branch_o, branch_b,
-                                            strobes[-1] - STROBE_WINDOW, strobes[-1])
 
     # VREF when READY rises
     before_ready = rck[rck < ready]
@@ -88,28 +118,28 @@ def figures(data):
         ("settle_us", 1e6 * settle),
         ("err_pct", abs(error)),
         ("err_signed_pct", error),
-        ("raw_err_pct", abs(raw_error)),
-        ("raw_err_signed_pct", raw_error),
-        ("strobe_err_pct", strobe_error),
         ("ready_err_pct", ready_error),
         ("ready_abs_err_pct", abs(ready_error)),
-        ("ready_us", 1e6 * (ready - enable)),
-        ("search_us", 1e6 * (search - enable)),
-        ("search_end_us", 1e6 * (search_end - enable)),
         ("idd_ua", 1e6 * abs(supply)),
         ("startup_fc", 1e15 * abs(startup)),
         ("eval_offset_mv", 1e3 * hold_offset),
+        *search_figures,
     ]
 
 
 def report(argv, module, description, file_help, compute):
     """Command line of a post step: read one wrdata file with the wake bench's columns and
-    print the figures that compute returns, or the reason there are none."""
+    print the figures that compute returns, or the reason there are none. A run that ends
+    before VREF settles is no failure of the run: it prints what it can stand behind, and the
+    reason for the rest on stderr."""
     parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
     parser.add_argument("file", help=file_help)
     args = parser.parse_args(argv)
     try:
         result = compute(waves.read(args.file, COLUMNS))
+    except Unsettled as unsettled:
+        result = unsettled.partial
+        print(f"{module}: {args.file}: {unsettled}", file=sys.stderr)
     except ValueError as error:
         print(f"{module}: {args.file}: {error}", file=sys.stderr)
         return 1

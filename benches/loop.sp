@@ -45,27 +45,29 @@ cload vref 0 1p
 
 .control
 * Each run with the step is compared with one without it, so what is left of the
-* start's own settling cancels.
+* start's own settling cancels. The runs go on for 21 periods after the step, because
+* the slowest mode of the loop (a ring of about 14 periods in the first circuit) only
+* shows over that many.
 set wr_singlescale
 set wr_vecnames
 
 * normal
-tran 5n 24.5u uic
+tran 5n 42.5u uic
 wrdata normal_base.dat v(rck) v(lp) i(vkick)
 alterparam kick=0.5u
 reset
-tran 5n 24.5u uic
+tran 5n 42.5u uic
 wrdata normal_kick.dat v(rck) v(lp) i(vkick)
 
 * search
 alterparam search=1
 alterparam kick=0
 reset
-tran 5n 24.5u uic
+tran 5n 42.5u uic
 wrdata search_base.dat v(rck) v(lp) i(vkick)
 alterparam kick=0.5u
 reset
-tran 5n 24.5u uic
+tran 5n 42.5u uic
 wrdata search_kick.dat v(rck) v(lp) i(vkick)
 .endc
 .end

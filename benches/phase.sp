@@ -1,8 +1,6 @@
 ARTFUL phase generator testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../netlist/vref_phase.spice
-.param vdd=1.2
-.option method=gear reltol=1e-4
 
 * supplies
 Vdd vdd 0 {vdd}

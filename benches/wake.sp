@@ -44,17 +44,17 @@ cload vref 0 1p
 * The logic's d_cosim instance makes ngspice cut trtol from 7 to 1, which nearly doubles the
 * run time; 7 moves VREF by 0.2 mV and the mirror error by 0.002 % at tt.
 set xtrtol=7
-tran 5n 26u uic
+tran 5n 30u uic
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd) v(la) v(xdut.xcore.vb)
 * the code the search handed back, read at the end of the run
-meas tran c5v find v(c5) at=25.9u
-meas tran c4v find v(c4) at=25.9u
-meas tran c3v find v(c3) at=25.9u
-meas tran c2v find v(c2) at=25.9u
-meas tran c1v find v(c1) at=25.9u
-meas tran c0v find v(c0) at=25.9u
+meas tran c5v find v(c5) at=29.9u
+meas tran c4v find v(c4) at=29.9u
+meas tran c3v find v(c3) at=29.9u
+meas tran c2v find v(c2) at=29.9u
+meas tran c1v find v(c1) at=29.9u
+meas tran c0v find v(c0) at=29.9u
 meas tran vddv max v(rck)
 let half = vddv/2
 let code = 32*(c5v gt half) + 16*(c4v gt half) + 8*(c3v gt half) + 4*(c2v gt half) + 2*(c1v gt half) + (c0v gt half)

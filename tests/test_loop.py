@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
 VDD = 1.2
 KICK_US = 8.9
-END_US = 12.5
+END_US = 30.5
 
 
 def rck(t, end):
@@ -31,9 +31,10 @@ def kick(amplitude):
     return corner_t, np.array([0.0, 0.0, amplitude, amplitude, 0.0])
 
 
-def difference(m, scale, end):
+def difference(m, scale, end, slow=None):
     """V(vdrv) difference, exactly scale * m**n at the late-evaluate samples from the
-    kicked period on, and wrong everywhere else after the kick."""
+    kicked period on (plus scale * amplitude * slow**n for slow = (slow, amplitude)),
+    and wrong everywhere else after the kick."""
     corner_t, corner_y = [0.0, KICK_US], [0.0, 0.0]
     corner_t += [KICK_US + 0.01, KICK_US + 0.05]
     corner_y += [7 * scale, -6 * scale]
@@ -41,7 +42,9 @@ def difference(m, scale, end):
     for rise in range(first, int(end) + 1):
         sample = rise - 0.01
         n = rise - first
-        value = scale * m ** n if n < loop.SAMPLES else 3 * scale * (-1) ** rise
+        value = scale * m ** n
+        if slow is not None:
+            value += scale * slow[1] * slow[0] ** n
         corner_t += [sample - 0.005, sample, sample + 0.005, rise + 0.5]
         corner_y += [-5 * scale, value, -4 * scale, 2 * scale]
     return np.array(corner_t), np.array(corner_y)
@@ -94,7 +97,9 @@ def test_figures(tmp_path, capsys, m_normal, m_search, scale, current):
     code, out, err = run(capsys, folder)
     assert code == 0, err
     values = parse(out)
-    assert list(values) == ["m_normal", "step_normal_mv", "m_search", "step_search_mv", "pm_deg"]
+    assert list(values) == ["m_normal", "modes_normal", "step_normal_mv",
+                            "m_search", "modes_search", "step_search_mv", "pm_deg"]
+    assert values["modes_normal"] == values["modes_search"] == 1
     assert values["m_normal"] == pytest.approx(m_normal, abs=2e-6)
     assert values["m_search"] == pytest.approx(m_search, abs=2e-6)
     assert values["step_normal_mv"] == pytest.approx(1e3 * scale, rel=1e-6)
@@ -105,6 +110,43 @@ def test_margin_values():
     assert loop.phase_margin_deg(0.0) == pytest.approx(60)
     assert loop.phase_margin_deg(-0.41) == pytest.approx(45.17, abs=0.01)
     assert loop.phase_margin_deg(0.5) == pytest.approx(75.52, abs=0.01)
+
+
+# A fast mode that carries most of the step hides a slow one of a tenth of it after a few
+# periods; the margin must come from the slow one, in either configuration.
+@pytest.mark.parametrize("slow_in", ["normal", "search"])
+def test_slow_mode_sets_the_margin(tmp_path, capsys, slow_in):
+    folder = run_folder(tmp_path / "run", -0.2, 0.1)
+    m = -0.2 if slow_in == "normal" else 0.1
+    write_run(folder / f"{slow_in}_kick.dat", 30, END_US,
+              difference(m, 3e-3, END_US, slow=(0.8, 0.1)), 0.25e-6)
+    code, out, err = run(capsys, folder)
+    assert code == 0, err
+    values = parse(out)
+    assert values[f"m_{slow_in}"] == pytest.approx(0.8, abs=1e-5)
+    assert values[f"modes_{slow_in}"] == 2
+    other = "search" if slow_in == "normal" else "normal"
+    assert values["pm_deg"] == pytest.approx(margin(-0.2 if other == "normal" else 0.1), abs=1e-3)
+
+
+def test_ring_sets_the_margin(tmp_path, capsys):
+    # a ring of 0.9 per period and 15 periods a cycle, alone after the step
+    folder = run_folder(tmp_path / "run", 0.1, 0.1)
+    z = 0.9 * np.exp(2j * np.pi / 15)
+    first = int(KICK_US) + 1
+    corner_t, corner_y = [0.0, KICK_US], [0.0, 0.0]
+    for rise in range(first, int(END_US) + 1):
+        corner_t += [rise - 0.01]
+        corner_y += [3e-3 * float(np.real(np.exp(0.4j) * z ** (rise - first)))]
+    write_run(folder / "normal_kick.dat", 31, END_US, (np.array(corner_t), np.array(corner_y)),
+              0.25e-6)
+    code, out, err = run(capsys, folder)
+    assert code == 0, err
+    values = parse(out)
+    m = -(0.9 ** 7.5)
+    assert values["m_normal"] == pytest.approx(m, abs=1e-5)
+    assert values["ring_normal_periods"] == pytest.approx(15, abs=1e-3)
+    assert values["pm_deg"] == pytest.approx(margin(m), abs=1e-3)
 
 
 def test_high_m_is_printed(tmp_path, capsys):
@@ -133,7 +175,7 @@ def test_missing_run(tmp_path, capsys):
     code, out, err = run(capsys, folder)
     values = parse(out)
     assert code != 0 and "search_kick.dat" in err
-    assert list(values) == ["m_normal", "step_normal_mv"]
+    assert list(values) == ["m_normal", "modes_normal", "step_normal_mv"]
     assert values["m_normal"] == pytest.approx(0.2, abs=2e-6)
 
 
@@ -145,11 +187,12 @@ def test_garbled_run(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     code, out, err = run(capsys, folder)
     assert code != 0 and "normal_base.dat" in err
-    assert list(parse(out)) == ["m_search", "step_search_mv"]
+    assert list(parse(out)) == ["m_search", "modes_search", "step_search_mv"]
 
 
 def test_too_few_periods(tmp_path, capsys):
-    folder = run_folder(tmp_path / "run", 0.2, -0.1, end=11.5)
+    # 19 late-evaluate samples after the step
+    folder = run_folder(tmp_path / "run", 0.2, -0.1, end=27.5)
     code, out, err = run(capsys, folder)
     assert code != 0 and out == ""
     assert "RCK periods" in err

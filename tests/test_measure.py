@@ -220,21 +220,66 @@ def test_mirror_error_rejects_reference(ref):
 
 # Sampled loop
 
-@pytest.mark.parametrize("m", [0.3, -0.41])
+N = np.arange(24)
+
+
+@pytest.mark.parametrize("m", [0.3, -0.41, 0.9])
 @pytest.mark.parametrize("scale", [1e-3, -2.5])
-def test_sampled_ratio_geometric(m, scale):
-    d = scale * m ** np.arange(6)
-    assert measure.sampled_ratio(d) == pytest.approx(m, abs=1e-12)
+def test_slowest_mode_single(m, scale):
+    mode, modes = measure.slowest_mode(scale * m ** N)
+    assert modes == 1
+    assert mode == pytest.approx(m, abs=1e-9)
 
 
-def test_sampled_ratio_least_squares():
-    assert measure.sampled_ratio([1.0, 0.5, 0.1]) == pytest.approx(0.55 / 1.25, abs=1e-12)
+# A fast mode carrying most of the step and a slow one of a tenth of it, in both orders of
+# amplitude and with either sign; the fit must return the slow one.
+@pytest.mark.parametrize("fast, slow, fast_amp, slow_amp", [
+    (-0.3, 0.8, 1.0, 0.1), (0.8, -0.3, 0.1, 1.0), (0.2, -0.7, -1.0, 0.1), (-0.7, 0.2, 0.1, -1.0)])
+def test_slowest_mode_two_real(fast, slow, fast_amp, slow_amp):
+    d = 2e-3 * (fast_amp * fast ** N + slow_amp * slow ** N)
+    mode, modes = measure.slowest_mode(d)
+    assert modes == 2
+    expected = slow if abs(slow) > abs(fast) else fast
+    assert mode == pytest.approx(expected, abs=1e-6)
 
 
-@pytest.mark.parametrize("d", [[1.0, 0.5], [0.0, 0.0, 0.0], [0.0, 0.0, 1.0], [1.0, np.nan, 0.2]])
-def test_sampled_ratio_rejects(d):
+def test_slowest_mode_ring():
+    # 0.9 per period, 15 periods a cycle: a ring near 65 kHz at 1 MHz
+    z = 0.9 * np.exp(2j * np.pi / 15)
+    d = 3e-3 * np.real(np.exp(0.4j) * z ** N)
+    mode, modes = measure.slowest_mode(d)
+    assert modes == 2
+    assert abs(mode) == pytest.approx(0.9, abs=1e-6)
+    assert measure.ring_periods(mode) == pytest.approx(15, abs=1e-4)
+
+
+def test_slowest_mode_ignores_noise():
+    # a fast mode, then numerical noise of 0.5% of the step; a fitted noise mode must not
+    # be taken for a slow mode of the loop
+    rng = np.random.default_rng(7)
+    d = 3e-3 * (0.15 ** N + 0.005 * rng.standard_normal(N.size))
+    mode, _ = measure.slowest_mode(d)
+    assert abs(mode - 0.15) < 0.02
+
+
+@pytest.mark.parametrize("d", [[1.0, 0.5, 0.2, 0.1, 0.05, 0.02], np.zeros(24),
+                               np.where(N == 3, np.nan, 0.5 ** N), np.ones((2, 12))])
+def test_slowest_mode_rejects(d):
     with pytest.raises(ValueError):
-        measure.sampled_ratio(d)
+        measure.slowest_mode(d)
+
+
+@pytest.mark.parametrize("z, expected", [
+    (0.3, 0.3), (-0.41, -0.41), (0.9 * np.exp(1j * np.pi / 2), -0.81),
+    (0.8 * np.exp(-2j * np.pi / 3), -0.8 ** 1.5), (0.5 * np.exp(2j * np.pi / 20), -0.5 ** 10)])
+def test_equivalent_multiplier(z, expected):
+    assert measure.equivalent_multiplier(z) == pytest.approx(expected, abs=1e-12)
+
+
+def test_ring_periods():
+    assert measure.ring_periods(0.5) is None
+    assert measure.ring_periods(-0.5) is None
+    assert measure.ring_periods(0.7 * np.exp(-2j * np.pi / 12)) == pytest.approx(12)
 
 
 @pytest.mark.parametrize("m, expected", [(-0.41, 45.17), (0.0, 60.0), (0.5, 75.52)])

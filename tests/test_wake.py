@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
 I_REF = 10e-6
 
-NAMES = ["vref_mv", "ripple_mv", "settle_us", "err_pct", "err_signed_pct", "raw_err_pct",
-         "raw_err_signed_pct", "strobe_err_pct", "ready_err_pct", "ready_abs_err_pct",
-         "ready_us", "search_us", "search_end_us", "idd_ua", "startup_fc", "eval_offset_mv"]
+SEARCH_NAMES = ["raw_err_pct", "raw_err_signed_pct", "strobe_err_pct", "ready_us", "search_us",
+                "search_end_us", "vref_drift_pct"]
+NAMES = ["vref_mv", "ripple_mv", "settle_us", "err_pct", "err_signed_pct", "ready_err_pct",
+         "ready_abs_err_pct", "idd_ua", "startup_fc", "eval_offset_mv", *SEARCH_NAMES]
 
 NORMAL = dict(end=30.5, enable=2.3, search=3.05, search_end=10.05, ready=10.06,
               final=0.6, step=0.06, tau=2.0, ripple=2e-3,
@@ -114,6 +115,7 @@ def expected(case):
 
     last = rck_rises[-2]
     vref = vref_average(last)
+    drift = 100 * (vref / vref_average(last - 1) - 1)
     starts = [start for start in rck_rises[:-1] if start >= enable]
     outside = [start for start in starts if abs(vref_average(start) - vref) > 0.005 * vref]
     settle_start = starts[starts.index(outside[-1]) + 1] if outside else starts[0]
@@ -139,6 +141,7 @@ def expected(case):
         "idd_ua": 1e6 * case["idd"],
         "startup_fc": 1e15 * abs(0.5 * 60e-9 * case["startup_peak"]),
         "eval_offset_mv": 1e3 * case["offset"],
+        "vref_drift_pct": drift,
     }
 
 
@@ -171,6 +174,32 @@ def test_normal_case_by_hand():
     assert figures["ripple_mv"] == pytest.approx(2.0, abs=1e-3)
     assert figures["startup_fc"] == pytest.approx(3.0)
     assert expected(SWAPPED)["ready_err_pct"] < 0
+
+
+# A slow settling leaves VREF 0.069% apart over the last two periods (tau 10 us), or 0.044%
+# (tau 8 us), against the 0.05% that the steady-state figures need.
+
+@pytest.mark.parametrize("step", [0.06, -0.06], ids=["rising", "falling"])
+def test_unsettled_run_prints_no_steady_state_figure(tmp_path, capsys, step):
+    case = dict(NORMAL, tau=10.0, step=step)
+    code, out, err = run(capsys, write(tmp_path / "wake.txt", synthesise(case)))
+    assert code == 0, err
+    figures = parse(out)
+    assert list(figures) == SEARCH_NAMES
+    assert figures["vref_drift_pct"] == pytest.approx(-0.0687 if step > 0 else 0.0697, abs=1e-4)
+    for name in ("raw_err_signed_pct", "strobe_err_pct", "search_us", "vref_drift_pct"):
+        assert figures[name] == pytest.approx(expected(case)[name], abs=2e-6), name
+    assert "not settled" in err or "before VREF has settled" in err
+
+
+def test_settled_just_inside(tmp_path, capsys):
+    case = dict(NORMAL, tau=8.0)
+    code, out, err = run(capsys, write(tmp_path / "wake.txt", synthesise(case)))
+    assert code == 0 and err == ""
+    figures = parse(out)
+    assert list(figures) == NAMES
+    assert figures["vref_drift_pct"] == pytest.approx(expected(case)["vref_drift_pct"], abs=2e-6)
+    assert -0.05 < figures["vref_drift_pct"] < -0.04
 
 
 def test_command_line(tmp_path):
