@@ -1,0 +1,72 @@
+"""Mirror error of the output branch at held codes, and the array's LSB and range."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from artful import measure, waves
+
+CODES = (31, 32, 0, 63)
+COLUMNS = ["time", "v(rck)", "i(vb)", "i(vo)"]
+# largest change of the error between the last two periods, in percentage points
+SETTLED_PCT = 0.05
+
+
+def period_errors(data):
+    """Mirror error in % over each full RCK period."""
+    t = data["time"]
+    rck = data["v(rck)"]
+    vdd = float(rck.max())
+    if not vdd > 0:
+        raise ValueError("RCK never goes high")
+    edges = measure.rising_edges(t, rck, vdd / 2)
+    if edges.size < 3:
+        raise ValueError(f"{max(edges.size - 1, 0)} full RCK periods, at least 2 are needed")
+    return np.array([measure.mirror_error_pct(t, data["i(vo)"], data["i(vb)"], start, end)
+                     for start, end in zip(edges[-3:-1], edges[-2:])])
+
+
+def settled_error(data):
+    """Error of the last period, if it agrees with the one before."""
+    previous, last = period_errors(data)
+    if abs(last - previous) > SETTLED_PCT:
+        raise ValueError(f"not settled, the last two periods give {previous:.4f} and {last:.4f} %")
+    return float(last)
+
+
+def figures(folder):
+    """Figures that could be measured as (name, value) pairs, and the errors that stopped the rest."""
+    results, errors, error_at = [], [], {}
+    for code in CODES:
+        path = Path(folder) / f"array_c{code}.dat"
+        try:
+            error_at[code] = settled_error(waves.read(path, COLUMNS))
+        except ValueError as error:
+            errors.append(f"code {code}: {error}")
+            continue
+        results.append((f"err_c{code}_pct", error_at[code]))
+
+    if 31 in error_at and 32 in error_at:
+        results.append(("lsb_pct", error_at[32] - error_at[31]))
+    if 0 in error_at and 63 in error_at:
+        results.append(("range_pct", min(-error_at[0], error_at[63])))
+    return results, errors
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m artful.array",
+                                     description="Print the array bench figures.")
+    parser.add_argument("folder", help="run folder that holds the bench's wrdata files")
+    args = parser.parse_args(argv)
+    results, errors = figures(args.folder)
+    for name, value in results:
+        print(f"{name} = {value:.6f}")
+    for error in errors:
+        print(f"artful.array: {error}", file=sys.stderr)
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
