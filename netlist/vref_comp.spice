@@ -9,18 +9,21 @@ xgn2 gmid CMPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xip strobe strobeb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin strobe strobeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail
-xt tail strobe VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail, 1/1: the pair integrates near weak inversion, where its gain over the latch's
+* threshold is high, so a fifth of the latch's mismatch reaches the input instead of a third.
+* A weaker tail leaves the channel charge (the kickback) still flowing late in evaluate
+xt tail strobe VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, 8/2 for about 1 mV of offset sigma; long L also keeps Cgd and the kickback small
-xi1 p INP tail VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xi2 q INN tail VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* input pair, 16/2: 0.7 mV of delvto sigma a device. More area would mean more kickback
+xi1 p INP tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xi2 q INN tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
-* cross-coupled latch; INP above INN pulls xa low
-xln1 xa xb p VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xln2 xb xa q VSS sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp1 xa xb VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xlp2 xb xa VDD VDD sg13_lv_pmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cross-coupled latch; INP above INN pulls xa low. The NMOS pair, 8/2, gives about 0.25 mV
+* of input offset sigma, the PMOS pair under 0.05 mV
+xln1 xa xb p VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xln2 xb xa q VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xlp1 xa xb VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlp2 xb xa VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to VDD while the strobe is low
 xr1 xa strobe VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
