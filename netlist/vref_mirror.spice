@@ -28,9 +28,9 @@ xcia ga VDD cap_cmim w=6.6u l=6.6u
 xcfb gb pb cap_cmim w=7.4u l=7.4u
 xcsb gb pb cap_cmim w=6.7u l=6.7u
 xcib gb VDD cap_cmim w=6.6u l=6.6u
-* O: fixed part 138 fF, with the array's 16 fF at code 32 the switched 152 fF of A and B,
-* less 1.9 fF to take out O's own -0.6 % at 27 C
-xcfo go po cap_cmim w=9.53u l=9.53u
+* O: fixed part 135 fF. With the array's 19 fF at code 32 that is the switched 152 fF of A
+* and B, plus 1.5 fF that takes out O's own -0.6 % at 27 C
+xcfo go po cap_cmim w=9.42u l=9.42u
 xarr go VDRV RECB EVL C5 C4 C3 C2 C1 C0 VDD VSS vref_array
 * T and P: two quarters of the capacitance for the same k
 xcft gt pt cap_cmim w=4.8u l=4.8u

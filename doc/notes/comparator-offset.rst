@@ -28,3 +28,52 @@ core puts an equal 0.5 pF cap_cmim on VOL and TAPL, which takes the kickback
 charge with a few mV of step. The comp bench at tt (``signoff sim signoff/vref.toml comp --corner
 tt``, schematic) then gives -0.16 mV nominal, and its 40-sample run at tt a
 sigma of 2.34 mV (range -4.27 to 6.14 mV).
+
+Offset sigma of the first comparator
+------------------------------------
+
+The 2.34 mV of the first comparator was too coarse for a 0.15% LSB, since
+1 mV at VO is 0.17% of e. The kit gives an lv NMOS 3.9 mV um of threshold
+sigma, so the 8/2 input pair alone accounted for 1.38 mV. We found the rest in
+the latch: with 5 mV in series with the gate of one latch NMOS, a hand-run
+deck of the comp bench at tt (schematic, no mismatch) moved the trip point by
+1.9 mV. During integration those NMOS carry the input pair's current, and the
+pair ran in strong inversion behind a 2/0.13 tail, so its gain over the
+latch's threshold was low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair
+     - Latch NMOS
+     - Tail
+     - Latch NMOS to input (mV/mV)
+     - Sigma, 40 samples at tt (mV)
+     - Mean (mV)
+   * - 16/2
+     - 4/1
+     - 2/0.13
+     - 0.38
+     - 1.63
+     - -0.38
+   * - 16/2
+     - 8/2
+     - 2/0.13
+     - 0.33
+     - 1.52
+     - -0.52
+   * - 16/2
+     - 8/2
+     - 1/1
+     - 0.17
+     - 1.01
+     - -0.27
+
+The sigma column is from ``signoff sim signoff/vref.toml comp --corner tt
+--samples 40`` on the schematic. A 0.5/4 tail cut the latch's share to 0.08
+mV/mV, but the pair's channel then forms over some 60 ns and the kickback keeps
+pulling both inputs down for the rest of evaluate (5.8 mV low at 1000 ns), so
+we kept the 1/1 tail. With it the strobe pulls both inputs down by about
+110 mV (80 mV with the first 8/2 pair), they are 4.4 mV low at the end of
+evaluate, and their difference moves by 0.02 mV between 540 and 1000 ns, so
+the equal 0.5 pF lead capacitors still hold the differential kick.

@@ -1,0 +1,111 @@
+Calibration coarser than the error it corrects
+==============================================
+
+Failure
+-------
+
+In the first circuit one code of the output array moved I_O by about 0.7%
+(codes 0 and 63 gave about -21% and +22% at tt), while the 40-sample mirror
+error before calibration had a sigma of 0.35% and the comparator's offset
+sigma (2.3 mV at VO) was 0.39% of e. The search chose codes 29 to 34 and left
+a mean of -0.75% and a worst case of 1.73%, worse than the raw error.
+
+Cause
+-----
+
+Each bit was a binary group of the smallest cap_cmim (2.13 fF) straight on the
+gate of branch O. Against about 1 pF of gate, one unit is already a 0.7% step,
+so a binary array on the gate cannot give a finer LSB.
+
+Fix
+---
+
+The bits now sit behind a bridge capacitor. The array's far node m carries the
+binary groups of a 4.10 fF unit (0.9% area sigma a unit), 258 fF in all, and a
+43.6 fF bridge couples m to the gate, so a set bit acts on the gate with about
+a seventh of its value. An idle cap_cmim from the gate to VDD makes O's total
+input capacitance 218 fF, as on A and B, and O's fixed input capacitor is
+sized so that O matches B at code 32 at 27 C.
+
+A set bit's plate still follows VDRV in evaluate and a clear bit's plate stays
+at VDD, so the gate's capacitance does not depend on the code. Node m is tied
+to VDD by a PMOS switch during every recharge, when all plates are at VDD, so
+its charge is defined each period and leakage at 85 C cannot walk it. In steady
+state the plates bring m back to VDD on their own and the switch carries no
+charge. We first tied m to the gate during the recharge instead. That also
+works, but it puts the whole array on the gate bus during the copy.
+
+The array's effect on I_O scales with VSG, so the range is tightest at
+ff_hot. A 36.1 fF bridge gave 0.154% per code at tt but only +2.90% at code 63
+at ff_hot, where code 32 already sits at -0.54%. The 43.6 fF bridge gives
+0.182% at tt and +3.44% at ff_hot.
+
+The comparator's tap trim is now 1.59 kOhm (0.5 x 2.85 um rppd), 1.13% of R3.
+Half an LSB (0.09%) makes the search round, and the rest takes out the search
+configuration's bias against normal use at 27 C. The wake bench at tt shows
+that bias directly: the mirror error at the last strobe of the search
+(strobe_err_pct) is +0.34% at the final code 31, and the same code gives
+-0.18% in normal use after the hand-back, so the bias is -0.53%, against
+about -0.4% in the first circuit.
+
+Results
+-------
+
+Array bench (``signoff sim signoff/vref.toml array --corner CORNER``,
+schematic). Each code runs 36 us from enable, and the error is the average over
+the last period, which agreed with the period before within 0.001%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bridge
+     - Corner
+     - Code 0 (%)
+     - Code 31 (%)
+     - Code 32 (%)
+     - Code 63 (%)
+     - LSB (%)
+   * - 32.5 fF
+     - tt
+     - -5.18
+     - -0.727
+     - -0.590
+     - +3.90
+     - 0.137
+   * - 36.1 fF
+     - tt
+     - -4.94
+     - -0.042
+     - +0.111
+     - +5.08
+     - 0.154
+   * - 36.1 fF
+     - ff_hot
+     - -4.03
+     - -0.646
+     - -0.541
+     - +2.90
+     - 0.105
+   * - 43.6 fF
+     - tt
+     - -5.94
+     - -0.179
+     - +0.003
+     - +5.87
+     - 0.182
+   * - 43.6 fF
+     - ff_hot
+     - -4.74
+     - -0.750
+     - -0.625
+     - +3.44
+     - 0.125
+
+In the 32.5 fF row O's fixed capacitor matched A and B exactly, which left O's own -0.59% at code 32.
+
+Status
+------
+
+The LSB at tt and the range at tt and ff_hot are met. Branch O converges over
+some 20 periods after enable because its gate only shares charge with VDRV at
+each recharge, which is why the array bench runs each code for 36 us.
