@@ -43,10 +43,11 @@ at ff_hot, where code 32 already sits at -0.54%. The 43.6 fF bridge gives
 The comparator's tap trim is now 1.59 kOhm (0.5 x 2.85 um rppd), 1.13% of R3.
 Half an LSB (0.09%) makes the search round, and the rest takes out the search
 configuration's bias against normal use at 27 C. The wake bench at tt shows
-that bias directly: the mirror error at the last strobe of the search
-(strobe_err_pct) is +0.34% at the final code 31, and the same code gives
--0.18% in normal use after the hand-back, so the bias is -0.53%, against
-about -0.4% in the first circuit.
+that bias. With a 1.46 kOhm trim the search ended on code 31, whose mirror
+error at the last strobe of the search (strobe_err_pct) was +0.34% and in
+normal use after the hand-back -0.18%, so the bias is -0.53% (about -0.4% in
+the first circuit). A 1.71 kOhm trim ended on code 33 at +0.19%, and 1.59 kOhm
+ends on code 32.
 
 Results
 -------
@@ -101,7 +102,34 @@ the last period, which agreed with the period before within 0.001%.
      - +3.44
      - 0.125
 
-In the 32.5 fF row O's fixed capacitor matched A and B exactly, which left O's own -0.59% at code 32.
+In the 32.5 fF row O's fixed capacitor matched A and B exactly, which left O's
+own -0.59% at code 32.
+
+Wake bench with the 43.6 fF bridge and the 1.59 kOhm trim (``signoff sim
+signoff/vref.toml wake --corner tt --samples 0``, schematic, which also runs
+tt at 85 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Code
+     - err_signed_pct
+     - strobe_err_pct
+     - raw_err_pct
+     - VREF (mV)
+   * - 27 C
+     - 32
+     - +0.002
+     - +0.755
+     - 0.523
+     - 622.27
+   * - 85 C
+     - 33
+     - -0.165
+     - +0.606
+     - 0.370
+     - 638.14
 
 Status
 ------

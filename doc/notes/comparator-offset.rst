@@ -77,3 +77,9 @@ we kept the 1/1 tail. With it the strobe pulls both inputs down by about
 110 mV (80 mV with the first 8/2 pair), they are 4.4 mV low at the end of
 evaluate, and their difference moves by 0.02 mV between 540 and 1000 ns, so
 the equal 0.5 pF lead capacitors still hold the differential kick.
+
+With the 1/1 tail the 40 samples give a sigma of 1.01 mV at tt, 0.97 mV at
+ss_cold and 1.14 mV at ff_hot, with means of -0.27, -0.22 and -0.08 mV
+(``signoff sim signoff/vref.toml comp --corner CORNER --samples 40``,
+schematic). The input pair now sets most of the sigma, so a further step
+needs more pair area and, with it, more kickback.

@@ -39,7 +39,7 @@ R5, comparator inputs (r5)
 --------------------------
 
 Search configuration with the code held, V(VO) - V(tap) averaged over the last
-5 us of 50 us.
+5 us of 50 us. The first circuit, with the 0.7% LSB:
 
 .. list-table::
    :header-rows: 1
@@ -61,10 +61,38 @@ Search configuration with the code held, V(VO) - V(tap) averaged over the last
      - 153.74
      - -1.85
 
-The review asks for agreement within 0.6 mV. At code 32 the difference is
-4.1 mV 300 ns into the period and -0.1 mV at 500 ns, and it still moves at the
-strobe, so the inputs have not recovered from the recharge dip by 550 ns.
-This stays on the pending list.
+With the bridged array (0.18% LSB at tt), the comparator of 16/2 input pair
+and 1/1 tail, and a 1.71 kOhm tap trim (``signoff sim runs/review.toml r5
+--corner tt``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - At the strobe (mV)
+     - End of evaluate (mV)
+     - Difference (mV)
+   * - 0
+     - -43.14
+     - -43.94
+     - 0.80
+   * - 32
+     - -1.37
+     - -2.01
+     - 0.65
+   * - 63
+     - 39.79
+     - 39.79
+     - 0.003
+
+The review asks for agreement within 0.6 mV. The finer array shrinks the part
+that grows with the distance from code 32, but both inputs still rise after
+the strobe. At code 32 VO dips to 497 mV 150 ns into the period and is
+634.6 mV at the strobe and 637.8 mV at the end of evaluate, and the tap moves
+alike, 636.0 and 639.8 mV. The branch currents themselves are still
+recovering from the recharge, so a later strobe or a faster recharge copy is
+what remains. The bench's CLK edge is fixed at 550 ns, so this stays on the
+pending list.
 
 R6, offset sensitivity (r6)
 ---------------------------
