@@ -10,12 +10,12 @@ from artful import measure, waves
 
 CODES = (31, 32, 0, 63)
 COLUMNS = ["time", "v(rck)", "i(vb)", "i(vo)"]
-# largest change of the error between the last two periods, in percentage points
+# largest change between the last two periods, of the error in percentage points and of
+# branch B's current in %
 SETTLED_PCT = 0.05
 
 
-def period_errors(data):
-    """Mirror error in % over each full RCK period."""
+def _last_edges(data):
     t = data["time"]
     rck = data["v(rck)"]
     vdd = float(rck.max())
@@ -24,15 +24,26 @@ def period_errors(data):
     edges = measure.rising_edges(t, rck, vdd / 2)
     if edges.size < 3:
         raise ValueError(f"{max(edges.size - 1, 0)} full RCK periods, at least 2 are needed")
-    return np.array([measure.mirror_error_pct(t, data["i(vo)"], data["i(vb)"], start, end)
-                     for start, end in zip(edges[-3:-1], edges[-2:])])
+    return edges[-3:]
+
+
+def period_errors(data):
+    """Mirror error in % over each of the last two full RCK periods."""
+    edges = _last_edges(data)
+    return np.array([measure.mirror_error_pct(data["time"], data["i(vo)"], data["i(vb)"], start, end)
+                     for start, end in zip(edges[:-1], edges[1:])])
 
 
 def settled_error(data):
-    """Error of the last period, if it agrees with the one before."""
+    """Error of the last period, if it and branch B's current agree with the period before.
+    A core that is still starting can hold the ratio steady at the wrong current."""
     previous, last = period_errors(data)
     if abs(last - previous) > SETTLED_PCT:
         raise ValueError(f"not settled, the last two periods give {previous:.4f} and {last:.4f} %")
+    before, after = measure.period_averages(data["time"], data["i(vb)"], _last_edges(data))
+    drift = 100 * (after / before - 1)
+    if abs(drift) > SETTLED_PCT:
+        raise ValueError(f"not settled, branch B moves by {drift:.4f} % in the last period")
     return float(last)
 
 

@@ -15,9 +15,10 @@ END_US = 12.5
 I_B = 4e-6
 
 
-def write_code(path, final, first, rate=0.5, seed=3):
+def write_code(path, final, first, rate=0.5, seed=3, growth=0.0):
     """One held code: the error (%) starts at `first` and closes on `final` by `rate` each
-    period, constant inside a period, with a recharge dip on both branches."""
+    period, constant inside a period, with a recharge dip on both branches. Branch B grows
+    by `growth` (a fraction) each period."""
     periods = np.arange(0, int(END_US) + 1)
     rises = periods[1:]
     rck = sorted(np.concatenate((rises, periods + 0.1)))
@@ -29,7 +30,7 @@ def write_code(path, final, first, rate=0.5, seed=3):
     index = np.floor(t).astype(int)
     error = final + (first - final) * rate ** index
     dip = np.where(t - np.floor(t) < 0.1, 0.7, 1.0)
-    branch_b = I_B * dip
+    branch_b = I_B * dip * (1 + growth) ** index
     columns = {"time": t * US, "v(rck)": logic(t, 1, rck), "i(vb)": branch_b,
                "i(vo)": branch_b * (1 + error / 100)}
     write(path, columns)
@@ -79,6 +80,17 @@ def test_unsettled_code_gives_no_figure(tmp_path, capsys):
     assert code != 0 and "code 31: not settled" in err
     assert "err_c31_pct" not in values and "lsb_pct" not in values
     assert values["range_pct"] == pytest.approx(4.5, abs=1e-6)
+
+
+def test_rising_core_gives_no_figure(tmp_path, capsys):
+    folder = run_folder(tmp_path / "run", {31: -0.3, 32: -0.15, 0: -4.5, 63: 5.0})
+    # the ratio holds while branch B still rises by 0.1 % a period
+    write_code(folder / "array_c0.dat", -4.5, -4.5, growth=1e-3)
+    code, out, err = run(capsys, folder)
+    values = parse(out)
+    assert code != 0 and "code 0: not settled, branch B moves by 0.1000 %" in err
+    assert "err_c0_pct" not in values and "range_pct" not in values
+    assert values["lsb_pct"] == pytest.approx(0.15, abs=1e-6)
 
 
 def test_missing_code(tmp_path, capsys):
