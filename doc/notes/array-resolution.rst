@@ -131,9 +131,20 @@ tt at 85 C):
      - 0.370
      - 638.14
 
+Ten mismatch samples of the wake bench at tt (``signoff sim signoff/vref.toml
+wake --corner tt --samples 10 -j 1``, schematic) chose codes 31 to 35 and left
+a signed error from -0.20% to +0.58%, mean +0.16% and sigma 0.31%, so the
+worst residual is 0.58% against 1.73% in the first circuit's 40 samples.
+
 Status
 ------
 
-The LSB at tt and the range at tt and ff_hot are met. Branch O converges over
-some 20 periods after enable because its gate only shares charge with VDRV at
-each recharge, which is why the array bench runs each code for 36 us.
+The LSB at tt and the range at tt and ff_hot are met. At ss_cold the array
+bench gives no figure. At 36 us branch B carries only 1.7 uA and still rises
+by about 2% a period, because the core starts slowly there, so the bench
+refuses every code. Branch O also converges over some 20 periods after enable
+at tt, because its gate only shares charge with VDRV at each recharge, which is
+why the array bench runs each code for 36 us. The spread of the ten calibrated
+samples is wider than the rounding and the comparator's 1 mV explain, and its
+positive mean suggests that the search configuration's bias itself varies
+with mismatch.

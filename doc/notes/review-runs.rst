@@ -62,7 +62,7 @@ Search configuration with the code held, V(VO) - V(tap) averaged over the last
      - -1.85
 
 With the bridged array (0.18% LSB at tt), the comparator of 16/2 input pair
-and 1/1 tail, and a 1.71 kOhm tap trim (``signoff sim runs/review.toml r5
+and 1/1 tail, and the 1.59 kOhm tap trim (``signoff sim runs/review.toml r5
 --corner tt``, schematic):
 
 .. list-table::
@@ -73,25 +73,36 @@ and 1/1 tail, and a 1.71 kOhm tap trim (``signoff sim runs/review.toml r5
      - End of evaluate (mV)
      - Difference (mV)
    * - 0
-     - -43.14
-     - -43.94
+     - -42.61
+     - -43.41
      - 0.80
    * - 32
-     - -1.37
-     - -2.01
+     - -0.81
+     - -1.46
      - 0.65
    * - 63
-     - 39.79
-     - 39.79
-     - 0.003
+     - 40.36
+     - 40.35
+     - 0.009
 
 The review asks for agreement within 0.6 mV. The finer array shrinks the part
 that grows with the distance from code 32, but both inputs still rise after
 the strobe. At code 32 VO dips to 497 mV 150 ns into the period and is
 634.6 mV at the strobe and 637.8 mV at the end of evaluate, and the tap moves
-alike, 636.0 and 639.8 mV. The branch currents themselves are still
-recovering from the recharge, so a later strobe or a faster recharge copy is
-what remains. The bench's CLK edge is fixed at 550 ns, so this stays on the
+alike. With a 1.71 kOhm trim their difference was -0.56 mV at 500 ns,
+-1.37 mV at the strobe, -0.29 mV at 800 ns and -2.01 mV at 998 ns, so it still
+drifts late in evaluate, after the strobe's kickback has gone.
+
+We tried 0.25 pF lead capacitors in place of 0.5 pF in a hand-run copy of the
+r5 deck at codes 0 and 32 (tt, schematic). The two sample points then agree
+within 0.03 mV (code 32: -3.00 mV at the strobe, -3.03 mV at the end; code 0:
+-44.81 and -44.81 mV). The difference still moves by 2.9 mV between 800 and
+998 ns, though, so the agreement is a coincidence of the waveform, while the
+kickback grows from 144 to 185 mV and the recharge dip from 138 to 180 mV at
+VO. The wake bench at tt with that change and a 1.21 kOhm trim ended on code
+33 at -0.28%. We kept 0.5 pF. The late drift comes with the loop's
+integration in late evaluate and the branch currents' recovery from the
+recharge, and the bench's CLK edge is fixed at 550 ns, so this stays on the
 pending list.
 
 R6, offset sensitivity (r6)
