@@ -14,6 +14,8 @@ CASES = [
     ("start_evaluate_us", "startup_evaluate.dat", "v(en)", 0.5),
     ("start_search_us", "startup_search.dat", "v(en)", 0.5),
     ("start_ramp_us", "startup_ramp.dat", "v(vdd)", 0.9),
+    ("start_cold_plus_us", "startup_cold_plus.dat", "v(en)", 0.5),
+    ("start_cold_minus_us", "startup_cold_minus.dat", "v(en)", 0.5),
 ]
 CURRENT = "i(vb)"
 SAMPLE_LEAD = 10e-9

@@ -1,28 +1,87 @@
 * ARTFUL start-up
 .subckt vref_startup VA VDRV X LATE LATEB ENB PDS VDD VSS
 
-* detector: det can rise only late in evaluate, when VA sits below about 0.3 V, and then
-* holds through the recharge until VA rises, so the clamp below also sets the gates
-xpl d1 LATEB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* load about 0.1 uA, and only while LATE
-xpw det VSS d1 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xnd det VA VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnr det ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xid detb det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* armed latch, set in power-down and released late in evaluate once VA clears the replica level
+* act wins at power-up: its pull-up is the stronger one and actb carries the larger capacitance
+xla act actb VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xlan act actb VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xlb actb act VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xlbn actb act VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcla VDD act VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xclb VSS actb VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* arm: ENB pulls actb low against the 0.15/0.5 pull-up
+xarm actb ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* release: only while LATE, because every recharge looks like the zero-current state
+xrl1 act LATE rs VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrl2 rs rel VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* go: set by the first LATE after enable, so the clamp never starts inside a recharge
+xgp go gon VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xgn go gon VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xgbp gon go VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xgbn gon go VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xgs gon LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgr go ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* det = act and go and EN, so nothing runs in power-down
+xdp1 dn1 actb VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdp2 dn2 gon dn1 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdp3 det ENB dn2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdn1 det actb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdn2 det gon VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdn3 det ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* hold = act and EN: x goes onto its replica level from enable, ahead of the clamp, so the
+* clamp's first fall of VDRV cannot pull x (and through the pair's gate the core) below ground
+xhp1 hn1 actb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhp2 hold ENB hn1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhn1 hold actb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xhn2 hold ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xihp holdb hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xihn holdb hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xid detb det VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xidn detb det VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* release level: a replica of Q1 (4 units, base on VA) against about 35 nA from PDS. Its
+* collector falls once Q1 carries about 1/50 of its working current, which puts the level
+* VT ln(50), about 100 mV at 27 C, below VBE1 and tracks VBE1 over temperature
+xrq0 nq VA ne VSS npn13G2 Nx=1 selft=0
+xrq1 nq VA ne VSS npn13G2 Nx=1 selft=0
+xrq2 nq VA ne VSS npn13G2 Nx=1 selft=0
+xrq3 nq VA ne VSS npn13G2 Nx=1 selft=0
+xre ne det VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reference, eight 0.15/20 um in series behind a header. The stack stays on and idles at VDD
+* through xqh, so its channels need no charge when det rises and nq starts high
+xrh ni0 detb PDS VDD sg13_lv_pmos w=0.15u l=1u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri0 ni1 VSS ni0 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri1 ni2 VSS ni1 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri2 ni3 VSS ni2 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri3 ni4 VSS ni3 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri4 ni5 VSS ni4 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri5 ni6 VSS ni5 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri6 ni7 VSS ni6 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xri7 nq VSS ni7 VDD sg13_lv_pmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* collector high while idle, so rel stays low
+xqh nq det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrp rel nq VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrn rel nq VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * VDRV clamp: while det, a 4 to 8 uA sink pulls VDRV down onto a replica of a branch device,
 * so the next recharge hands every gate about its working voltage
-xpc nc nc PDS VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xnc nc det VSS VSS sg13_lv_nmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xph pc detb PDS VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpc nc nc pc VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xnc nc det VSS VSS sg13_lv_nmos w=0.3u l=5.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xcn nc det VDRV VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp nc detb VDRV VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* the amplifier's integrating node onto a replica of its output device at about 1 uA, so the
-* output stage holds VDRV there once det falls instead of starting from x = 0
-xpk nk detb PDS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpr nr VSS nk VDD sg13_lv_pmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnx nr nr VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xxn nr det X VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xxp nr detb X VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the amplifier's integrating node onto a replica of its output device (four times its width at
+* about 4 uA, so its current density), so the output stage holds VDRV there once the latch
+* releases instead of starting from x = 0. The 4 uA also outruns the clamp's fall of VDRV,
+* which the Miller capacitor copies onto x.
+xpk nk holdb PDS VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpr nr VSS nk VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnx nr nr VSS VSS sg13_lv_nmos w=1.2u l=8u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xxn nr hold X VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xxp nr holdb X VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xwq nq VSS cparasitic c=5f
 .ends vref_startup

@@ -72,16 +72,22 @@ RECHARGE = tail([0, 0, 3.0, 3.7, 4.5, 4.2])            # 4.99 us, 3.94 us after 
 EVALUATE = tail([0, 0, 2.0, 3.0, 3.5])                 # 4.99 us, 3.39 us after EN at 1.6 us
 SEARCH = tail([0, 0, 1.0, 3.3, 3.65, 4.3])             # 3.99 us, 2.39 us after EN at 1.6 us
 RAMP = tail([0, 0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0])  # 10.99 us, 1.99 us after 90% VDD at 9 us
+COLD_PLUS = tail([0, 0, 3.9])                          # 1.99 us, 0.94 us after EN at 1.05 us
+COLD_MINUS = tail([0, 0, 1.0, 2.0, 3.0, 3.5, 4.1])     # 5.99 us, 4.94 us after EN at 1.05 us
 
 EXPECTED = {"start_recharge_us": 3.94, "start_evaluate_us": 3.39,
-            "start_search_us": 2.39, "start_ramp_us": 1.99}
+            "start_search_us": 2.39, "start_ramp_us": 1.99,
+            "start_cold_plus_us": 0.94, "start_cold_minus_us": 4.94}
 
 
-def write_run(folder, recharge=RECHARGE, evaluate=EVALUATE, search=SEARCH, ramp=RAMP, header="lower"):
+def write_run(folder, recharge=RECHARGE, evaluate=EVALUATE, search=SEARCH, ramp=RAMP,
+              cold_plus=COLD_PLUS, cold_minus=COLD_MINUS, header="lower"):
     write(folder / "startup_recharge.dat", enable_case(1.05, recharge), header)
     write(folder / "startup_evaluate.dat", enable_case(1.6, evaluate), header)
     write(folder / "startup_search.dat", enable_case(1.6, search), header)
     write(folder / "startup_ramp.dat", ramp_case(ramp), header)
+    write(folder / "startup_cold_plus.dat", enable_case(1.05, cold_plus), header)
+    write(folder / "startup_cold_minus.dat", enable_case(1.05, cold_minus), header)
     return folder
 
 
@@ -102,14 +108,15 @@ def test_figures(tmp_path, capsys, header):
     assert list(figures) == ["start_us"] + list(EXPECTED)
     for name, value in EXPECTED.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
-    assert figures["start_us"] == pytest.approx(3.94, abs=1e-6)
+    assert figures["start_us"] == pytest.approx(4.94, abs=1e-6)
 
 
 def test_worst_is_the_latest_case(tmp_path, capsys):
     # Every case but the ramp starts within two periods here.
     early = tail([0, 0, 4.0])
     late = tail([0, 0, 0, 0, 0, 0, 1.0, 4.0, 4.0, 6.0, 3.0, 4.5])
-    code, out, err = run(capsys, write_run(tmp_path, recharge=early, evaluate=early, search=early, ramp=late))
+    code, out, err = run(capsys, write_run(tmp_path, recharge=early, evaluate=early, search=early, ramp=late,
+                                           cold_plus=early, cold_minus=early))
     assert code == 0, err
     figures = parse(out)
     assert figures["start_recharge_us"] == pytest.approx(1.99 - 1.05, abs=1e-6)
@@ -223,3 +230,13 @@ def test_missing_folder_command_line(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "absent" in result.stderr
+
+
+def test_missing_case_file(tmp_path, capsys):
+    (write_run(tmp_path) / "startup_cold_minus.dat").unlink()
+    code, out, err = run(capsys, tmp_path)
+    assert code != 0
+    figures = parse(out)
+    assert "start_us" not in figures and "start_cold_minus_us" not in figures
+    assert figures["start_cold_plus_us"] == pytest.approx(0.94, abs=1e-6)
+    assert "startup_cold_minus.dat" in err
