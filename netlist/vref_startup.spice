@@ -11,9 +11,28 @@ xcla VDD act VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xclb VSS actb VSS VSS sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * arm: ENB pulls actb low against the 0.15/0.5 pull-up
 xarm actb ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* release: only while LATE, because every recharge looks like the zero-current state
-xrl1 act LATE rs VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrl2 rs rel VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release: only while LATE, because every recharge looks like the zero-current state, and only
+* in the second LATE that finds VA above the replica level, so the clamp has one more recharge
+* to bring the gates onto its level and the loop starts from settled gates
+xrl1 act LATE rs1 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrl2 rs1 rel rs2 VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xrl3 rs2 seen VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* first finding, taken in LATE and passed on once LATE falls
+xfp found foundb VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xfn found foundb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xfbp foundb found VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xfbn foundb found VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xfs1 foundb LATE fs VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfs2 fs rel VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfr found ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp seen seenb VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xsn seen seenb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsbp seenb seen VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xsbn seenb seen VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xss1 seenb LATEB ss VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xss2 ss found VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr seen ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * go: set by the first LATE after enable, so the clamp never starts inside a recharge
 xgp go gon VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -23,18 +42,19 @@ xgbn gon go VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28
 xgs gon LATE VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xgr go ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* det = act and go and EN, so nothing runs in power-down
+* det = act and go and EN, so nothing runs in power-down. det and hold fall slowly at release
+* (0.15/20 um pull-downs, about 30 ns), because a sharp release stalled ngspice in npn13G2
 xdp1 dn1 actb VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xdp2 dn2 gon dn1 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xdp3 det ENB dn2 VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xdn1 det actb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdn1 det actb VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xdn2 det gon VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xdn3 det ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * hold = act and EN: x goes onto its replica level from enable, ahead of the clamp, so the
 * clamp's first fall of VDRV cannot pull x (and through the pair's gate the core) below ground
 xhp1 hn1 actb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhp2 hold ENB hn1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhn1 hold actb VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xhn1 hold actb VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 xhn2 hold ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xihp holdb hold VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xihn holdb hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -43,7 +63,8 @@ xidn detb det VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.
 
 * release level: a replica of Q1 (4 units, base on VA) against about 35 nA from PDS. Its
 * collector falls once Q1 carries about 1/50 of its working current, which puts the level
-* VT ln(50), about 100 mV at 27 C, below VBE1 and tracks VBE1 over temperature
+* VT ln(50), about 100 mV at 27 C, below VBE1 and tracks VBE1 over temperature. Self-heating
+* is off because the replica carries tens of nA and npn13G2's thermal node stalls ngspice there.
 xrq0 nq VA ne VSS npn13G2 Nx=1 selft=0
 xrq1 nq VA ne VSS npn13G2 Nx=1 selft=0
 xrq2 nq VA ne VSS npn13G2 Nx=1 selft=0
@@ -65,8 +86,9 @@ xqh nq det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrp rel nq VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrn rel nq VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* VDRV clamp: while det, a 4 to 8 uA sink pulls VDRV down onto a replica of a branch device,
-* so the next recharge hands every gate about its working voltage
+* VDRV clamp: while det, a few uA of sink pull VDRV down onto a replica of a branch device,
+* so the next recharge hands every gate about its working voltage. The header keeps the idle
+* diode node off PDS, where it leaked 10 nA into VDRV through the open gate at ff_hot.
 xph pc detb PDS VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpc nc nc pc VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 xnc nc det VSS VSS sg13_lv_nmos w=0.3u l=5.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u

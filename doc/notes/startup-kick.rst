@@ -19,9 +19,11 @@ from x near 0 V and first had to charge its own node.
 Fix
 ---
 
-While the detector is set, vref_startup sinks 4 to 8 uA from VDRV onto a
+While the start-up is active, vref_startup sinks a few uA from VDRV onto a
 replica of a branch device, so the next recharge hands every gate about its
-working voltage. It also holds x on a replica of the output device at about
-1 uA, so the output stage holds VDRV there once the detector falls. The
-detector decides only late in evaluate and holds through the recharge until VA
-rises, because every recharge looks like the zero-current state.
+working voltage. It also holds x on a replica of the output device at its
+working current density, so the output stage holds VDRV there once the
+start-up lets go. The clamp starts only in the first LATE after enable, and
+the start-up lets go only in LATE, because every recharge looks like the
+zero-current state. The release level is described in the note on the
+start-up release level.
