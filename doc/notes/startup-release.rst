@@ -69,10 +69,9 @@ PDS and leaked 9.6 nA at ff_hot through the open transmission gate into VDRV.
 Attempts
 --------
 
-All figures here are schematic, from hand-run copies of the startup and wake
-decks with the start-up's internal nodes saved. Each is the first sample, 10 ns
+All figures here are schematic. Each start time is the first sample, 10 ns
 before an RCK rise, from which the core current stays within 10% of its final
-value.
+value, taken from the startup deck or a hand-run copy of it.
 
 .. list-table::
    :header-rows: 1
@@ -80,17 +79,20 @@ value.
    * - Version
      - Result
    * - Release in the first LATE above the level, sink 0.3/4 um
-     - tt 4.94 us; ss_cold 12.94 us, because the core was let go at 2.1 uA
-       while the gates were still moving and the loop overshot to 4.46 uA
-       against 3.64 uA final; the tt case at -40 C with +3 mV stalled ngspice
-       at the release
+     - tt 4.94 us in the recharge case. ss_cold 12.94 us, because the core was
+       let go at 2.1 uA while the gates were still moving and the loop then
+       overshot to 4.46 uA against 3.64 uA final. The tt case at -40 C with
+       +3 mV stalled ngspice at the release.
    * - As above, sink 0.3/5.5 um
-     - tt 5.94 us, ss_cold 11.94 us
+     - tt 5.94 us, ss_cold 11.94 us (recharge case)
    * - Two LATE windows, sink 0.3/4 um
-     - ss_cold 9.94 us; tt at -40 C stalled ngspice at the release, with
-       10 uA in the core
-   * - Two LATE windows, sink 0.3/5.5 um, det falling in about 30 ns
-     - ss_cold 3.94 us, tt at -40 C with +3 mV 5.94 us, no stall
+     - ss_cold 9.94 us (hand-run). Both -40 C cases at tt stalled ngspice at
+       the release, with 10 uA in the core.
+   * - Two LATE windows, sink 0.3/5.5 um, det falling slowly
+     - ss_cold start_us 10.99 us (ramp case), every other ss_cold case under
+       9 us. The tt ramp case stalled ngspice at the release.
+   * - As above, hold falling slowly too (the current cell)
+     - see Status
 
 With a 1 uA hold on x, x fell to -0.24 V and VB to -24 mV at ss_cold, and at
 ss, 1.08 V and 85 C npn13G2 then stalled ngspice in the wake bench at the
@@ -99,7 +101,86 @@ first LATE.
 Status
 ------
 
-Figures are below. They were taken on the schematic with the first circuit's
-amplifier and mirror, with the amplifier's -9.7 mV standing offset cancelled by
-a threshold shift of -10.2 mV on its (+) input device in the -40 C cases
-(wake bench at tt with that shift: VA - VB = -0.001 mV).
+The -40 C cases run with the amplifier's -9.7 mV standing offset cancelled by
+a threshold shift of -10.2 mV on its (+) input device, and then 3 mV either
+side of it. With that shift alone the wake bench at tt gives VA - VB =
+-0.001 mV. The core starts in every case that ran, so an offset of either sign
+no longer holds it down. Figures of the current cell (schematic, `signoff sim
+signoff/vref.toml startup --corner CORNER --samples 0`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - EN in recharge
+     - 4.94
+     - 3.94
+     - 4.94
+   * - EN in evaluate
+     - 4.39
+     - 3.39
+     - 4.39
+   * - search configuration
+     - 7.39
+     - 4.39
+     - 8.39
+   * - 10 us supply ramp
+     - 4.99
+     - no figure
+     - 4.99
+   * - -40 C, +3 mV
+     - 5.94
+     - 3.94
+     - 4.94
+   * - -40 C, -3 mV
+     - 5.94
+     - 8.94
+     - 4.94
+   * - start_us
+     - 7.39
+     - no figure
+     - 8.39
+
+At ss_cold the ramp case stalls ngspice in npn13G2 at 6.08 us, with VDD at
+0.66 V and about 1 nA in the core, before the start-up has acted, so that
+corner gives no start_us. The remaining time after release, and the 3 us aim,
+are set by the loop's slow ring (the gates follow VDRV only by charge
+sharing), which the recharge buffer is to remove.
+
+At ss, 1.08 V and 85 C the wake bench (`signoff sim signoff/vref.toml wake
+--corner ss_cold --at temp=85 --samples 0`) now gives VREF 599.6 mV, 13.24 uA
+of supply and 0.026 fC a period through the start-up (schematic).
+
+Charge a period through the start-up in calibrated steady state, and the wake figures
+with the cell in place (schematic, wake bench, no threshold shift):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - startup_fc (fC)
+     - vref_mv
+     - err_pct
+   * - tt
+     - 0.005
+     - 618.2
+     - 0.50
+   * - tt, 85 C
+     - 0.097
+     - 637.9
+     - 0.75
+   * - ss, 1.08 V, 85 C
+     - 0.026
+     - 599.6
+     - 0.98
+   * - ff_hot
+     - 0.418
+     - 661.4
+     - 0.81
+   * - ff, 1.08 V, 85 C
+     - 0.405
+     - 624.9
+     - 0.72
