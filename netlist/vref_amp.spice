@@ -1,36 +1,77 @@
-* ARTFUL error amplifier
-.subckt vref_amp INP INN VDRV X LT INT SEARCH SEARCHB EN ENB VDD VSS
+* ARTFUL error amplifier, output stage and recharge buffer
+.subckt vref_amp INP INN VDRV X LT INT SEARCH SEARCHB EN ENB VDD VSS INTB BUS EVL EVLB PBIAS
 
 * bias from the mirror's leg T, about 1 uA
 xnd LT LT VSS VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* tails, 0.23 uA a side; the 1.4 MOhm between the sources is shorted outside search, and in
+* tails, 0.2 uA a side; the 1.4 MOhm between the sources is shorted outside search, and in
 * search it drops gm by 5.6 to cancel the string's extra loop gain while the slew rate stays
-xnta ta LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xntb tb LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-* integrate only while INT (late evaluate), so the recharge dip and the plate charge never reach the pair
-xnia sa INT ta VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnib sb INT tb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnta sa LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xntb sb LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xrdeg sa sb VSS rppd w=0.5u l=2700u b=0
 xdn sa SEARCHB sb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdp sa SEARCH sb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, weak inversion, 20/2 um each: offset sigma 0.9 mV from the kit's matching
-xn1 x INP sa VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xn2 y INN sb VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-* mirror load, diode on the VA side so VDRV rises with VB - VA
-xp1 x y VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp2 y y VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn1 d1 INP sa VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xn2 d2 INN sb VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 
-* output stage, 0.3/8 um so x sits near 0.6 V at 1 uA, well above the pair's tail: this NMOS sinks against the mirror's leg P (1 uA, sharing T's gate) and takes the
-* plate charge at each evaluate start. A source biased from T would turn VDRV's bias loop positive
-xno VDRV x VSS VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* Miller capacitor, integrating node x
-xcc VDRV x cap_cmim w=31.6u l=31.6u
+* symmetric load: both pair drains sit on a diode, at one level over supply and temperature
+xp1 d1 d1 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp2 d2 d2 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a fifth of the pair current reaches x, which sets the loop's gain per period with a full copy
+xp3 n3 d1 VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp4 X d2 VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.15/100 um at 40 nA has the current density of xno at 1 uA, so n3 sits at x's level
+xn3 n3 n3 VSS VSS sg13_lv_nmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xn4 X n3 VSS VSS sg13_lv_nmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* power-down: VDRV to VDD, so every mirror gate sits at VDD, and x and the bias to ground
-xne2 x ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The diodes are joined outside late evaluate, so x only integrates then. The pair and
+* its loads keep their currents, which avoids turn-on transients on x and floating sources.
+xjn d1 INTB d2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xjp d1 INT d2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output stage, 0.3/8 um so x sits near 0.6 V at 1 uA: sinks against leg P and takes the
+* plate charge at each evaluate start
+xno VDRV X no VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnoe no EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Miller capacitor
+xcc VDRV X cap_cmim w=31.6u l=31.6u
+
+* leg P's bias, 0.5 uA through 1.5 MOhm; a fixed current keeps VDRV's local loop out of the
+* mirror, whose currents dip in every recharge
+xpe pr ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd PBIAS PBIAS pr VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr PBIAS VSS VSS rppd w=0.5u l=2900u b=0
+xpz PBIAS EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* recharge buffer bias, 1 uA through 0.9 MOhm, on in late evaluate and while EVL is low
+xbe r1 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbl r2 INTB r1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbv r2 EVL r1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbr r2 nb VSS rppd w=0.5u l=1740u b=0
+xbd nb nb VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbz nb ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* recharge buffer, unity gain from VDRV onto the gate bus, 8 uA only while EVL is low:
+* gm near 100 uS, under 30 ns on the 3 pF of gates at ss_cold
+xbt bt nb VSS VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbs bs EVLB bt VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.5 uA keeper whenever the bias runs: with the tail cut, the pair's source would float up
+* and its turn-on would pull VDRV down by about 60 mV through the input device
+xbk bs nb VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbi bd VDRV bs VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbf BUS BUS bs VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbm bd bd VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbo BUS bd VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* power-down: VDRV and the bus to VDD, so every mirror gate sits at VDD, and the bias to ground.
+* x also goes to VDD, with the output device cut, so that when the start-up pulls VDRV down
+* about 0.55 V, the Miller capacitor leaves x near its working level instead of below ground.
+xpe4 X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpe2 VDRV EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpe3 BUS EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xne1 LT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xwx x VSS cparasitic c=10f
+xwx X VSS cparasitic c=10f
+xwb BUS VSS cparasitic c=20f
 .ends vref_amp

@@ -3,9 +3,9 @@
 + DA LA DB LB DO LO DT LT DP LP PDS VDD VSS
 
 xph RCK CLK EN SEARCH rec recb evl evlb hold holdb late lateb enb VDD VSS vref_phase
-xmir DA DB DO DT DP LP rec recb evl evlb C5 C4 C3 C2 C1 C0 VDD VSS vref_mirror
+xmir DA DB DO DT DP LP rec recb evl evlb C5 C4 C3 C2 C1 C0 VDD VSS bus pbias vref_mirror
 xcore LA LB LO ampp vol tapl VREF SEARCH SEARCHB hold holdb enb VDD VSS vref_core
-xamp ampp LA LP x LT late SEARCH SEARCHB EN enb VDD VSS vref_amp
+xamp ampp LA LP x LT late SEARCH SEARCHB EN enb VDD VSS lateb bus evl evlb pbias vref_amp
 xst LA LP x late lateb enb PDS VDD VSS vref_startup
 xcmp vol tapl CLK SEARCH CMP VDD VSS vref_comp
 .ends vref_open

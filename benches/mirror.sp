@@ -1,0 +1,59 @@
+ARTFUL recharge copy, charge step on VDRV late in evaluate at code 32
+
+.include ../netlist/vref_open.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param kick=0
+
+vdd vdd 0 pwl(0 0 0.2u {vdd})
+
+* clocks
+vrck rck_n 0 pulse({vdd} 0 0 1n 1n 99n 1u)
+vclk clk_n 0 pulse({vdd} 0 550n 1n 1n 499n 1u)
+xirck rck rck_n vdd 0 sg13g2_inv_4
+xiclk clk clk_n vdd 0 sg13g2_inv_4
+
+* EN rises at 2.3 us, normal configuration
+ven en_n 0 pwl(0 {vdd} 2.3u {vdd} 2.301u 0)
+xien en en_n vdd 0 sg13g2_inv_1
+vsearch search_n 0 {vdd}
+xisearch search search_n vdd 0 sg13g2_inv_4
+xisearchb searchb search vdd 0 sg13g2_inv_4
+
+* code 32
+vhigh high_n 0 0
+xihigh high high_n vdd 0 sg13g2_inv_4
+vlow low_n 0 {vdd}
+xilow low low_n vdd 0 sg13g2_inv_4
+
+xdut rck clk en search searchb high low low low low low vref cmp
++ da la db lb do lo dt lt dp lp pds vdd 0 vref_open
+va da la 0
+vb db lb 0
+vo do lo 0
+vt dt lt 0
+vp dp lp 0
+vpd vdd pds 0
+
+* 10 fC into VDRV late in evaluate, just before the recharge at 7 us
+ikick 0 kick pulse(0 {kick} 6.9u 1n 1n 20n 100u)
+vkick kick lp 0
+
+cload vref 0 1p
+
+.save v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.bus)
+.save v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+
+.control
+* The run with the step is compared with one without it, so the start's own
+* settling cancels.
+set wr_singlescale
+set wr_vecnames
+tran 1n 7.2u uic
+wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+alterparam kick=0.5u
+reset
+tran 1n 7.2u uic
+wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+.endc
+.end
