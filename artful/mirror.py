@@ -22,12 +22,12 @@ SETTLED_DRIFT = 0.5
 BASELINE_KICK_FRACTION = 1e-3
 
 
-def _kick_end(data, path):
+def _kick_start(data, path):
     current = np.abs(data["i(vkick)"])
     peak = float(current.max())
     if not peak > 0:
-        raise ValueError(f"{path}: no charge step in i(vkick)")
-    return float(data["time"][np.flatnonzero(current > peak / 2)[-1]]), peak
+        raise ValueError(f"{path}: no current step in i(vkick)")
+    return float(data["time"][np.flatnonzero(current > peak / 2)[0]]), peak
 
 
 def _at(data, name, time, path):
@@ -55,9 +55,9 @@ def recharge_window(data, after, path):
 def copy_figures(base, kicked, base_name="baseline", kicked_name="kicked"):
     """Per-gate copy fractions of the recharge after the step, VDRV's largest change across
     that recharge in either run and the step itself, both in V."""
-    t_kick, peak = _kick_end(kicked, kicked_name)
+    t_kick, peak = _kick_start(kicked, kicked_name)
     if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
-        raise ValueError(f"{base_name}: the baseline carries a charge step")
+        raise ValueError(f"{base_name}: the baseline carries a current step")
 
     start, end = recharge_window(kicked, t_kick, kicked_name)
     base_window = recharge_window(base, t_kick, base_name)

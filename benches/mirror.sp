@@ -35,8 +35,9 @@ vt dt lt 0
 vp dp lp 0
 vpd vdd pds 0
 
-* 10 fC into VDRV late in evaluate, just before the recharge at 7 us
-ikick 0 kick pulse(0 {kick} 6.9u 1n 1n 20n 100u)
+* 50 nA into VDRV from late evaluate on. A charge step alone would be gone by the recharge,
+* because the output stage holds VDRV, so the current stays and moves VDRV by a few mV.
+ikick 0 kick pwl(0 0 6.9u 0 6.901u {kick})
 vkick kick lp 0
 
 cload vref 0 1p
@@ -51,7 +52,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 7.2u uic
 wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
-alterparam kick=0.5u
+alterparam kick=50n
 reset
 tran 1n 7.2u uic
 wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)

@@ -3,13 +3,19 @@
 
 * bias from the mirror's leg T, about 1 uA
 xnd LT LT VSS VSS sg13_lv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* tails, 0.2 uA a side; the 1.4 MOhm between the sources is shorted outside search, and in
-* search it drops gm by 5.6 to cancel the string's extra loop gain while the slew rate stays
-xnta sa LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xntb sb LT VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xrdeg sa sb VSS rppd w=0.5u l=2700u b=0
-xdn sa SEARCHB sb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdp sa SEARCH sb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* tails, 0.2 uA a side; their gate holds while EVL is low, because T's current dips in the
+* recharge and the load's lag would then move x and VDRV
+xnta sa tg VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xntb sb tg VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xtgn tg EVL LT VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtgp tg EVLB LT VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xtgz tg ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* degeneration: 0.4 MOhm always, which halves gm for the full copy's loop gain while the slew
+* rate stays, and 3.3 MOhm more in search, for the string's extra loop gain of 5.6
+xrdn sa sm VSS rppd w=0.5u l=1560u b=0
+xrds sm sb VSS rppd w=0.5u l=6350u b=0
+xdn sm SEARCHB sb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdp sm SEARCH sb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair, weak inversion, 20/2 um each: offset sigma 0.9 mV from the kit's matching
 xn1 d1 INP sa VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
@@ -18,17 +24,21 @@ xn2 d2 INN sb VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * symmetric load: both pair drains sit on a diode, at one level over supply and temperature
 xp1 d1 d1 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp2 d2 d2 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* a fifth of the pair current reaches x, which sets the loop's gain per period with a full copy
-xp3 n3 d1 VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp4 X d2 VDD VDD sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.15/100 um at 40 nA has the current density of xno at 1 uA, so n3 sits at x's level
-xn3 n3 n3 VSS VSS sg13_lv_nmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xn4 X n3 VSS VSS sg13_lv_nmos w=0.15u l=100u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xp3 n3 d1 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp4 xo d2 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.15/20 um at 0.2 uA has the current density of xno at 1 uA, so n3 sits at x's level
+xn3 n3 n3 VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+xn4 xo n3 VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* The diodes are joined outside late evaluate, so x only integrates then. The pair and
-* its loads keep their currents, which avoids turn-on transients on x and floating sources.
+* Outside late evaluate the diodes are joined and the output sits on n3, at about x's level,
+* while x floats on the Miller capacitor. In the recharge VA and VB fall and the pair nearly
+* cuts off, and the two output paths' unequal delays would otherwise move x and VDRV.
 xjn d1 INTB d2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xjp d1 INT d2 VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xon X INT xo VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xop X INTB xo VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrn n3 INTB xo VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xrp n3 INT xo VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * output stage, 0.3/8 um so x sits near 0.6 V at 1 uA: sinks against leg P and takes the
 * plate charge at each evaluate start
@@ -59,10 +69,13 @@ xbs bs EVLB bt VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 0.5 uA keeper whenever the bias runs: with the tail cut, the pair's source would float up
 * and its turn-on would pull VDRV down by about 60 mV through the input device
 xbk bs nb VSS VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbi bd VDRV bs VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xbf BUS BUS bs VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xbm bd bd VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xbo BUS bd VDD VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* inputs in weak inversion for gm near 100 uS; the long load keeps the loop gain near 30
+xbi bd VDRV bs VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xbf BUS BUS bs VSS sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+xbm bd bd VDD VDD sg13_lv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbo BUS bd VDD VDD sg13_lv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+* about 2 fF from EVLB returns the charge that xbi's gate takes from VDRV when the tail turns on
+xbc VDRV EVLB cap_cmim w=1.15u l=1.15u
 
 * power-down: VDRV and the bus to VDD, so every mirror gate sits at VDD, and the bias to ground.
 * x also goes to VDD, with the output device cut, so that when the start-up pulls VDRV down

@@ -32,7 +32,7 @@ def write_run(path, seed, step=0.0, fractions=None, current=0.0, vdrv_rec=0.0, b
     t = np.unique(np.concatenate([fixed, np.linspace(0, END_US, 4000), rng.uniform(0, END_US, 500)]))
     rck = sum(pulse(t, rise, rise + 0.1, VDD) for rise in range(8))
     rec = sum(pulse(t, rise + 0.01, rise + 0.09, VDD) for rise in range(8))
-    kick = pulse(t, KICK_US, KICK_US + 0.02, current)
+    kick = pulse(t, KICK_US, END_US + 1, current)
 
     # from just inside the recharge's rise to just inside its fall, where the bench samples
     inside = np.clip((t - REC_US[0] - guard) / (REC_US[1] - REC_US[0] - 2 * guard), 0, 1)
@@ -104,14 +104,14 @@ def test_kick_in_baseline(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", {"a": 1.0})
     write_run(folder / "mirror_base.dat", 1, current=0.5e-6)
     code, values, err = run(capsys, folder)
-    assert code != 0 and "carries a charge step" in err and values == {}
+    assert code != 0 and "carries a current step" in err and values == {}
 
 
 def test_no_kick(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", {"a": 1.0})
     write_run(folder / "mirror_kick.dat", 2, 5e-3, {"a": 1.0})
     code, values, err = run(capsys, folder)
-    assert code != 0 and "no charge step" in err and values == {}
+    assert code != 0 and "no current step" in err and values == {}
 
 
 def test_unsettled_baseline(tmp_path, capsys):
