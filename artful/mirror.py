@@ -12,8 +12,10 @@ from artful import measure, waves
 GATES = ("a", "b", "o", "t")
 COLUMNS = ["time", "v(rck)", "v(xdut.rec)", "v(lp)", "i(vkick)"] + [
     f"v(xdut.xmir.g{gate})" for gate in GATES]
-# instants just inside the recharge, clear of the switch edges
+# instants just inside REC, clear of the switch edges
 EDGE_GUARD = 2e-9
+# VDRV's level before the recharge phase is taken this long before RCK rises, late in evaluate
+SAMPLE_LEAD = 10e-9
 # a step this small against VDRV is lost in the numerical noise of the two runs
 MIN_STEP = 1e-3
 # the baseline may move across the recharge by less than this part of the step, or the
@@ -84,7 +86,16 @@ def copy_figures(base, kicked, base_name="baseline", kicked_name="kicked"):
         fractions[gate] = ((difference(name, after) - start_difference)
                            / (step - start_difference))
 
-    changes = [_at(run, "v(lp)", after, path) - _at(run, "v(lp)", before, path)
+    # The recharge phase starts when RCK rises; the buffer's turn-on disturbs VDRV just before
+    # REC, so its change is taken from late evaluate, where the loop set it.
+    t = kicked["time"]
+    rck = kicked["v(rck)"]
+    rises = measure.rising_edges(t, rck, float(rck.max()) / 2)
+    rises = rises[rises <= start]
+    if rises.size == 0:
+        raise ValueError(f"{kicked_name}: no RCK rise before the recharge at {start:g} s")
+    evaluate = float(rises[-1]) - SAMPLE_LEAD
+    changes = [_at(run, "v(lp)", after, path) - _at(run, "v(lp)", evaluate, path)
                for run, path in ((base, base_name), (kicked, kicked_name))]
     return fractions, max(changes, key=abs), step
 

@@ -1,4 +1,4 @@
-ARTFUL recharge copy, charge step on VDRV late in evaluate at code 32
+ARTFUL recharge copy, current step on VDRV late in evaluate at code 32
 
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -35,14 +35,14 @@ vt dt lt 0
 vp dp lp 0
 vpd vdd pds 0
 
-* 50 nA into VDRV from late evaluate on. A charge step alone would be gone by the recharge,
-* because the output stage holds VDRV, so the current stays and moves VDRV by a few mV.
-ikick 0 kick pwl(0 0 6.9u 0 6.901u {kick})
+* 50 nA into VDRV from the start of late evaluate on. The output stage holds VDRV, so a
+* charge step would be gone by the recharge; a current that stays moves VDRV by a few mV.
+ikick 0 kick pwl(0 0 6.6u 0 6.601u {kick})
 vkick kick lp 0
 
 cload vref 0 1p
 
-.save v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.bus)
+.save v(rck) v(xdut.rec) v(lp) i(vkick)
 .save v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
 
 .control

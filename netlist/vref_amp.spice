@@ -10,8 +10,8 @@ xntb sb tg VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xtgn tg EVL LT VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtgp tg EVLB LT VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtgz tg ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* degeneration: 0.4 MOhm always, which halves gm for the full copy's loop gain while the slew
-* rate stays, and 3.3 MOhm more in search, for the string's extra loop gain of 5.6
+* degeneration: 0.8 MOhm always, which cuts gm by about three for the full copy's loop gain
+* while the slew rate stays, and 3.3 MOhm more in search for the string's extra gain of 5.6
 xrdn sa sm VSS rppd w=0.5u l=1560u b=0
 xrds sm sb VSS rppd w=0.5u l=6350u b=0
 xdn sm SEARCHB sb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -11,15 +11,16 @@ xmt DT gt VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 * would step up in every recharge and let VDRV sink
 xmp DP PBIAS VDD VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* recharge switches, gate to the buffered bus while REC; alike on every gate so their injection cancels
-xra ga REC BUS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrap ga RECB BUS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrb gb REC BUS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrbp gb RECB BUS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xro go REC BUS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrop go RECB BUS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrt gt REC BUS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrtp gt RECB BUS VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* recharge switches, gate to the buffered bus while REC; alike on every gate so their injection
+* cancels, and 4 um wide because at ss_cold both halves pass the bus near their threshold
+xra ga REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrap ga RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrb gb REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrbp gb RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xro go REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrop go RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrt gt REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrtp gt RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input capacitors, k = 0.15 of about 1 pF on A, B and O
 * fixed part 83 fF, switched part 68 fF (32 units on O at code 32), idle part 66 fF (31 units) to VDD

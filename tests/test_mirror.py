@@ -11,7 +11,7 @@ from signals import parse, write
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
 VDD = 1.2
-KICK_US = 6.9
+KICK_US = 6.6
 REC_US = (7.01, 7.09)
 END_US = 7.2
 GATES = ("a", "b", "o", "t")
@@ -28,7 +28,7 @@ def write_run(path, seed, step=0.0, fractions=None, current=0.0, vdrv_rec=0.0, b
     rng = np.random.default_rng(seed)
     guard = 1e6 * mirror.EDGE_GUARD
     fixed = [0.0, END_US, KICK_US, KICK_US + 0.02, *REC_US, REC_US[0] + guard, REC_US[1] - guard,
-             6.97, 6.99, 7.11, 7.13]
+             6.97, 6.99, 7.11, 7.13, 6.9995, 7.0005]
     t = np.unique(np.concatenate([fixed, np.linspace(0, END_US, 4000), rng.uniform(0, END_US, 500)]))
     rck = sum(pulse(t, rise, rise + 0.1, VDD) for rise in range(8))
     rec = sum(pulse(t, rise + 0.01, rise + 0.09, VDD) for rise in range(8))
@@ -39,7 +39,9 @@ def write_run(path, seed, step=0.0, fractions=None, current=0.0, vdrv_rec=0.0, b
     # wild in evaluate, still across the recharge
     quiet = np.interp(t, [6.97, 6.99, 7.11, 7.13], [1, 0, 0, 1])
     vdrv = 0.78 + 0.01 * np.sin(2 * np.pi * t) * quiet + base_drift * inside
-    vdrv = vdrv + step * np.clip((t - KICK_US) / 0.02, 0, 1) + vdrv_rec * inside
+    # VDRV's own change runs from late evaluate to the end of REC
+    across = np.clip((t - 6.99) / (REC_US[1] - guard - 6.99), 0, 1)
+    vdrv = vdrv + step * np.clip((t - KICK_US) / 0.02, 0, 1) + vdrv_rec * across
     columns = {"time": t * US, "v(rck)": rck, "v(xdut.rec)": rec, "v(lp)": vdrv, "i(vkick)": kick}
     for index, gate in enumerate(GATES):
         level = 0.70 + 0.01 * index + 0.02 * np.sin(2 * np.pi * (t + 0.1 * index)) * quiet
