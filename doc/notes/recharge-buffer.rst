@@ -113,9 +113,50 @@ Longer load devices
 Status
 ------
 
-See the table of figures in the hand-back of this change. The recharge copy
-meets 0.9 at ss_cold only since the switches were widened, and sits just
-under it at tt. The amplifier's standing difference is +0.55 to +0.7 mV at
-tt, most likely from the output mirrors' drains sitting 0.1 V apart (xn3 near
-0.48 V, x near 0.6 V). Note that with the first amplifier's -9.7 mV gone,
-VREF at tt falls to about 560 mV, so the core's R3 will need to be set again.
+Figures of the circuit as committed, all schematic, each from ``signoff sim
+signoff/vref.toml BENCH --corner CORNER --samples 0`` (the loop figures at tt
+are from the same circuit with 0.6 MOhm of degeneration, and with 0.8 MOhm
+but 0.5 um recharge switches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - mirror.copy_min
+     - at least 0.9
+     - 0.924
+     - 0.905 (before the degeneration went from 0.6 to 0.8 MOhm)
+     - none, the run without the step moves 5.1 mV within REC
+   * - mirror.vdrv_rec_mv
+     - within 1
+     - 1.42
+     - 3.09 (same run)
+     - none
+   * - wake.eval_offset_mv
+     - within 0.5
+     - 0.558 (0.345 at 85 C)
+     - none, VREF not settled (-1.91 at 85 C)
+     - -0.075
+   * - wake.vref_mv
+     - 560 to 640
+     - 559.6
+     - none (578.2 at 85 C)
+     - 573.0
+   * - loop m_normal, m_search
+     - -0.41 to 0.5
+     - 0.62, 0.51 (0.8 MOhm, narrow switches); 0.52, -0.04 (0.6 MOhm)
+     - 0.57, -0.07
+     - 0.49, -0.04
+
+The recharge copy now meets 0.9 at tt and ss_cold. VDRV holds within 0.4 mV
+across the recharge in the run without the step at tt, but the run with the
+step moves 1.4 mV, and at ss_cold the 2 fF compensation overshoots by 3 mV.
+The amplifier's standing difference is +0.56 mV at tt, most likely from the
+output mirrors' drains sitting 0.1 V apart (xn3 near 0.48 V, x near 0.6 V).
+The normal loop is slower than the aim (m near 0.5 to 0.6 against +0.15).
+With the first amplifier's -9.7 mV gone, VREF at tt falls to about 560 mV, so
+the core's R3 will need to be set again.
