@@ -114,9 +114,7 @@ Status
 ------
 
 Figures of the circuit as committed, all schematic, each from ``signoff sim
-signoff/vref.toml BENCH --corner CORNER --samples 0`` (the loop figures at tt
-are from the same circuit with 0.6 MOhm of degeneration, and with 0.8 MOhm
-but 0.5 um recharge switches).
+signoff/vref.toml BENCH --corner CORNER --samples 0``.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +146,7 @@ but 0.5 um recharge switches).
      - 573.0
    * - loop m_normal, m_search
      - -0.41 to 0.5
-     - 0.62, 0.51 (0.8 MOhm, narrow switches); 0.52, -0.04 (0.6 MOhm)
+     - 0.54, -0.04
      - 0.57, -0.07
      - 0.49, -0.04
 
@@ -157,6 +155,6 @@ across the recharge in the run without the step at tt, but the run with the
 step moves 1.4 mV, and at ss_cold the 2 fF compensation overshoots by 3 mV.
 The amplifier's standing difference is +0.56 mV at tt, most likely from the
 output mirrors' drains sitting 0.1 V apart (xn3 near 0.48 V, x near 0.6 V).
-The normal loop is slower than the aim (m near 0.5 to 0.6 against +0.15).
+The normal loop is slower than the aim (m 0.49 to 0.57 against +0.15).
 With the first amplifier's -9.7 mV gone, VREF at tt falls to about 560 mV, so
 the core's R3 will need to be set again.
