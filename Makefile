@@ -5,6 +5,7 @@
 #   make rtl     the search logic for ngspice's d_cosim (Icarus vvp)
 #   make signoff every sign-off configuration, whole
 #   make review  the design-review runs at tt, outside CI
+#   make crossings  each block's shortest bench at the crossings of the ranges, outside CI
 
 SIGNOFF ?= signoff
 
@@ -56,8 +57,19 @@ signoff: rtl $(VENV)/ready
 # the design-review runs of runs/review.toml at tt; a failed run stops none of the others
 .PHONY: review
 review: rtl $(VENV)/ready
-	@status=0; for run in r8 r5 r2 r6; do \
+	@status=0; for run in r8 r6; do \
 		$(SIGNOFF) sim runs/review.toml $$run --corner tt --samples 0 || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings of runs/crossings.toml; the comparator takes
+# five mismatch samples there, and a failed bench stops none of the others
+CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs
+.PHONY: crossings
+crossings: rtl $(VENV)/ready
+	@status=0; for bench in phase startup mirror array; do \
+		$(SIGNOFF) sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+			--out build/crossings/$$bench || status=1; done; \
+	$(SIGNOFF) sim runs/crossings.toml comp --corner $(CROSSINGS) --samples 5 \
+		--out build/crossings/comp || status=1; exit $$status
 
 clean:
 	rm -rf build

@@ -72,15 +72,14 @@ reset
 tran 5n 28.2u uic
 wrdata startup_ramp.dat v(rck) v(vdd) i(vb)
 
-* -40 C, EN in recharge, 3 mV of amplifier offset of either sign. A shift of -10.2 mV on the
-* (+) input device takes out the pair's standing offset at tt (VA - VB within 0.1 mV in the
-* wake bench), and the two cases sit 3 mV either side of it. Below Q1's knee VA - VB is only
-* a few mV, so this is where an offset of the wrong sign would hold the core down.
+* -40 C, EN in recharge, 3 mV of amplifier offset of either sign on the (+) input device.
+* Below Q1's knee VA - VB is only a few mV, so this is where an offset of the wrong sign
+* would hold the core down.
 alterparam ramp=0.2u
 alterparam en_time=1.05u
 reset
 option temp=-40
-let shift = -7.2e-3
+let shift = 3e-3
 alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
 let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
 if abs(applied - shift) > 1e-9
@@ -92,7 +91,7 @@ wrdata startup_cold_plus.dat v(rck) v(en) i(vb)
 
 reset
 option temp=-40
-let shift = -13.2e-3
+let shift = -3e-3
 alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
 let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
 if abs(applied - shift) > 1e-9

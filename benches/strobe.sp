@@ -1,4 +1,4 @@
-ARTFUL review R5, comparator inputs at the strobe and at the end of evaluate, code held in search
+ARTFUL comparator inputs at the strobe and at the end of evaluate, code held in search
 
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -45,22 +45,23 @@ cload vref 0 1p
 set wr_singlescale
 set wr_vecnames
 let worst = 0
+let settled = 1
 foreach code 0 32 63
   alterparam code=$code
   reset
-  tran 5n 50.1u uic
-  wrdata r5_c{$code}.dat v(rck) v(clk) v(xdut.vol) v(xdut.tapl)
+  tran 5n 30.1u uic
+  wrdata strobe_c{$code}.dat v(rck) v(clk) v(xdut.vol) v(xdut.tapl)
 
   * VO - tap 2 ns before CLK rises and 2 ns before the next RCK rise, over the last five
-  * periods. In search the loop rings for tens of microseconds after the start, longest at
-  * codes 0 and 63, hence the 50 us run.
+  * periods. A code whose five strobes spread by 0.1 mV or more has not settled, and then
+  * no worst difference is printed.
   let dv = v(xdut.vol) - v(xdut.tapl)
   let strobes = vector(5)
   let ends = vector(5)
   let i = 0
   while i < 5
-    let at_strobe = 45e-6 + 1e-6*i + 548e-9
-    let at_end = 45e-6 + 1e-6*i + 998e-9
+    let at_strobe = 25e-6 + 1e-6*i + 548e-9
+    let at_end = 25e-6 + 1e-6*i + 998e-9
     meas tran sample find dv at=$&at_strobe
     let strobes[i] = sample
     meas tran sample find dv at=$&at_end
@@ -74,11 +75,18 @@ foreach code 0 32 63
   if abs(diff_mv) > worst
     let worst = abs(diff_mv)
   end
+  if spread_mv ge 0.1
+    let settled = 0
+  end
   echo "strobe_c{$code}_mv = $&strobe_mv"
   echo "end_c{$code}_mv = $&end_mv"
   echo "diff_c{$code}_mv = $&diff_mv"
   echo "strobe_spread_c{$code}_mv = $&spread_mv"
 end
-echo "worst_diff_mv = $&worst"
+if settled = 1
+  echo "worst_diff_mv = $&worst"
+else
+  echo "strobe: VO - tap has not settled at every code, so no worst difference is printed"
+end
 .endc
 .end

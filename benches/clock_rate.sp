@@ -1,7 +1,7 @@
-ARTFUL review R2, wake at 1 MHz, power-down, then wake at 0.5 MHz, in one run
+ARTFUL wake at 1 MHz, power-down, then wake at 0.5 MHz, in one run
 
 .include ../netlist/vref_open.spice
-.include ../benches/vref_logic.spice
+.include vref_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 pwl(0 0 0.2u {vdd})
@@ -47,7 +47,7 @@ set xtrtol=7
 tran 5n 152u uic
 set wr_singlescale
 set wr_vecnames
-wrdata r2.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd) v(la) v(xdut.xcore.vb)
+wrdata clock_rate.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd) v(la) v(xdut.xcore.vb)
 
 * codes just before EN falls and at the end
 meas tran vddv max v(rck)
