@@ -43,6 +43,14 @@ cload vref 0 1p
 .control
 tran 5n 105.2u uic
 
+* A transient that stops early leaves every later measure on its old value, so nothing is
+* printed unless the run reached its end.
+let finished = time[length(time) - 1] gt 105.1e-6
+if finished = 0
+  echo "line: the transient stopped before 105.1 us, so no figure is printed"
+  quit 1
+end
+
 * VREF averaged over the last seven whole RCK periods of each supply. A window from
 * 50 ns after one RCK rise to 50 ns after the next holds exactly one period.
 * Seven periods span less than half a ring of the loop, so a spread of 0.1 mV bounds

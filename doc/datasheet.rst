@@ -5,11 +5,13 @@ ARTFUL is a 600 mV reference hard macro for the 1.2 V core rail of an IHP
 SG13G2 microcontroller. A Banba current-mode bandgap core sets a PTAT plus
 CTAT current, and an output branch turns it into VREF across R3. The PMOS
 mirror that feeds the core and the output is clocked: each device has a
-semi-floating gate with an input capacitor, refreshed from the error
-amplifier's output in a short recharge phase. The output branch's input
-capacitance is a 6-bit binary cap_cmim array, and a successive-approximation
-search sets it at every enable so that the output branch carries the core's
-current. VREF is held on C_hold while the branch currents dip in the recharge.
+semi-floating gate with an input capacitor, refreshed in a short recharge
+phase from a buffer that copies the error amplifier's output onto every gate.
+The output branch's input capacitance holds a 6-bit binary cap_cmim array
+behind a bridge capacitor, so one step of the code moves the output current by
+about 0.18%, and a successive-approximation search sets it at every enable so
+that the output branch carries the core's current. VREF is held on C_hold
+while the branch currents dip in the recharge.
 
 Block diagram
 -------------
@@ -20,14 +22,16 @@ Block diagram
              |
      +-------+--------+---------+--------+
      |  split-gate PMOS mirror (A B O T P)|<--- VDRV ---+
-     |  gates refreshed from VDRV on RCK  |             |
+     |  gates refreshed on RCK from a     |             |
+     |  buffer that copies VDRV           |             |
      +---+---------+---------+-------+----+             |
          |A        |B        |O      |T,P               |
          v         v         v       v                  |
        +-----------------------+   +-----------------+  |
        | Banba core            |   | error amplifier |--+
        | VA: Q1 || R2a         |   | pair gated late |
-       | VB: R1+Q2 || R2b      |-->| in evaluate     |
+       | VB: R1+Q2 || R2b      |-->| in evaluate,    |
+       |                       |   | recharge buffer |
        | VO: R3, C_hold -> VREF|   +-----------------+
        | search string, tap    |          ^ start-up (late evaluate)
        +----------+------------+
@@ -82,10 +86,14 @@ that sits half an LSB above R3, so the search rounds. Six decisions, one a
 period, set the code. SEARCH then falls, branch B returns to VB, and READY
 rises four periods later.
 
-In each period RCK's high phase refreshes every mirror gate from VDRV while the
-input plates sit at VDD. In evaluate the plates follow VDRV. The amplifier's
-input pair runs only late in evaluate, after VA and VB have recovered from
-the recharge dip, and the start-up may act only then.
+In each period RCK's high phase refreshes every mirror gate from the recharge
+buffer, which copies VDRV, while the input plates sit at VDD. In evaluate the
+plates follow VDRV. Both drains of the amplifier's input pair sit on a diode,
+so the pair has no systematic offset over the supply range, and its output
+drives the integrating node only late in evaluate, after VA and VB have
+recovered from the recharge dip. The start-up acts only then, and it lets the
+core go once VA has risen to a level that tracks VBE1, taken from a replica
+of Q1.
 
 Results
 -------

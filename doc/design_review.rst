@@ -4,10 +4,14 @@ Design review
 The plan was read by reviewers who had only the specification and the plan,
 and who worked concrete cases through it. The table keeps each finding that
 held, what was done about it, and the run that covers it. R1 to R8 come from
-the first reading; the last two rows come from a second reading of the plan.
-Figures are from ``signoff sim signoff/vref.toml BENCH --corner CORNER`` on the
-schematic, or from the design-review runs of ``runs/review.toml`` (``make
-review``), unless a row names another run.
+the first reading, and the two rows after them from a second reading of the
+plan. R9 to R13 come from the first circuit's runs, and R14 to R18 from a
+reading of the plan as revised after them. The rows up to the second reading
+give the first circuit's figures, from ``signoff sim signoff/vref.toml BENCH
+--corner CORNER`` on the schematic or from the design-review runs of
+``runs/review.toml`` (``make review``). The rows from R9 on give the figures
+of the repaired circuit from the CI run of commit COMMIT (``signoff run
+signoff/vref.toml``, schematic), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +131,93 @@ review``), unless a row names another run.
      - wake bench at three corners (ready_error)
      - 0.33% at tt, 36.5% at ss_cold and 7.1% at ff_hot (pending). At
        ss_cold the core is still rising when READY comes.
+   * - R9
+     - A recharge only shares charge between VDRV and 3 pF of gates, so the
+       loop rings near 65 kHz and branch O keeps most of its error.
+     - blocks wake_time, startup, ready_error and vref at the corners
+     - A recharge buffer (8 uA while EVL is low, its own resistor bias)
+       drives the gate bus, and 4 um recharge switches.
+     - mirror bench (recharge_copy, at least 0.9) and wake bench at three
+       corners
+     - copy_min 0.915 at ff_hot. At tt and ss_cold the mirror bench's
+       baseline still moves by 6.3 and 13.9 mV across the recharge, so it
+       gives no figure (pending). wake_time 15.7, 19.7 and 17.7 us at tt,
+       ss_cold and ff_hot, met.
+   * - R10, R16
+     - The pair's drains sit 0.2 V apart, -9.7 mV of input offset that
+       drifts with temperature and supply.
+     - blocks tc and vref at ff_hot
+     - Both drains on a PMOS diode (symmetric load), mirrored to x.
+     - hold_offset at three corners, tc and line
+     - hold_offset 0.31, -1.39 and 0.27 mV (ss_cold pending). VREF
+       610.5, 615.5 and 618.8 mV, met, with R3 raised to 14 units. The
+       40-sample VREF spread grew to MISMATCH (pending), from the load's
+       mirrors and the pair's degeneration.
+   * - R11
+     - One LSB is 0.7% while the raw error's sigma is 0.35%, and the
+       comparator's sigma is 0.39% of e.
+     - costs mirror_error and function
+     - A binary array of 4.1 fF units behind a 43.6 fF bridge, a comparator
+       with a 16/2 pair, 8/2 latch and 1/1 tail, and a tap trim of 1.13% of
+       R3.
+     - array bench (lsb, range rows), comp bench, 40 samples of the wake
+     - LSB LSB at tt, range RANGE. comp sigma COMPSIGMA. mirror_error worst
+       MIRRORWORST over 40 samples (raw RAWWORST).
+   * - R12, R17
+     - At ss, 1.08 V and 85 C the core never starts, and without the
+       amplifier's offset a fixed release level holds the core down when
+       cold.
+     - blocks vref and ripple at ss_cold and 85 C; costs startup
+     - The start-up releases on a replica of Q1 (a level that tracks VBE1),
+       latched, and only in late evaluate.
+     - startup bench with +3 and -3 mV of delvto at -40 C; vref_ends row
+       (VREF at -40 and 85 C, 1.08 and 1.32 V, every corner)
+     - start_us 7.39 us at tt, 10.39 us at ss_cold (pending), and no figure
+       at ff_hot, where ngspice stops in Q2 near zero current. The -40 C
+       cases start in 5.9 and 6.9 us at tt. vref_ends: VREFENDS.
+   * - R13
+     - The wake bench took a moving value as final, the loop bench missed
+       the slow mode, and the line deck never used {vdd}.
+     - hides wake_time, loop_stability and line_regulation
+     - Steady-state figures only when the last two periods agree within
+       0.05%; the loop's slowest mode over 21 periods; the line deck from
+       {vdd}; the phase bench as the dead_time row.
+     - the benches, with pytest cases of an unsettled record and a
+       two-mode record
+     - The tests pass. At ss_cold and 85 C the 30 us wake now gives no
+       steady-state figure (VREF moves 0.057% between its last periods).
+       dead_time 10.0 to 11.6 ns, met.
+   * - R14
+     - VDRV sinks during REC because leg P's gate is on the recharged bus.
+     - blocks the specification with a buffer
+     - Leg P takes a fixed bias of the amplifier's own, and x floats on the
+       Miller capacitor outside late evaluate.
+     - mirror bench (recharge_vdrv, within 1 mV)
+     - 1.49 mV at ff_hot (pending), no figure at tt and ss_cold.
+   * - R15
+     - A buffer biased from the mirror is weak in REC and dead at zero
+       current.
+     - blocks the specification
+     - The buffer's 1 uA reference runs through 0.9 MOhm from VDD, on in
+       late evaluate and while EVL is low.
+     - mirror bench at ss_cold, startup bench from zero current
+     - See R9 and R12. At tt the buffer and its reference average about
+       1.5 uA, and the supply current is 16.97 uA.
+   * - R18
+     - The loop's formula used the wrong integration time and aimed at
+       m = 0 at 27 C.
+     - costs loop_stability
+     - Degeneration of 0.8 MOhm between the pair's sources in normal use,
+       4.1 MOhm in search.
+     - loop bench, slowest mode, three corners
+     - m_normal 0.026, 0.583 and 0.475, m_search -0.068, -0.067 and -0.048
+       at tt, ss_cold and ff_hot; pm 57.7, 57.8 and 58.4 deg, met. m_normal
+       at ss_cold is above the plan's 0.5.
+   * - R2, R5 again
+     - VREF moves 5.58 mV between 1 and 0.5 MHz, and VO - tap moves 3.40 mV
+       after the strobe.
+     - costs vref, function and mirror_error
+     - Both are rows at tt now (clock_rate, strobe_recovery).
+     - clock_rate and strobe benches
+     - CLOCKRATE; STROBE.
+

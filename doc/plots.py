@@ -25,7 +25,7 @@ def wake_plot(path, out):
                                          gridspec_kw={"height_ratios": [3, 1]})
     top.plot(t, 1e3 * data["v(vref)"], lw=0.8)
     top.set_ylabel("VREF (mV)")
-    top.set_ylim(0, 750)
+    top.set_ylim(0, 1200)
     top.grid(alpha=0.3)
     for name, offset in (("v(en)", 2.4), ("v(search)", 1.2), ("v(ready)", 0.0)):
         level = data[name] / data[name].max()
