@@ -10,7 +10,7 @@ reading of the plan as revised after them. The rows up to the second reading
 give the first circuit's figures, from ``signoff sim signoff/vref.toml BENCH
 --corner CORNER`` on the schematic or from the design-review runs of
 ``runs/review.toml`` (``make review``). The rows from R9 on give the figures
-of the repaired circuit from the CI run of commit COMMIT (``signoff run
+of the repaired circuit from the CI run of commit 50bf2d6 (``signoff run
 signoff/vref.toml``, schematic), unless a row names another run.
 
 .. list-table::
@@ -151,7 +151,7 @@ signoff/vref.toml``, schematic), unless a row names another run.
      - hold_offset at three corners, tc and line
      - hold_offset 0.31, -1.39 and 0.27 mV (ss_cold pending). VREF
        610.5, 615.5 and 618.8 mV, met, with R3 raised to 14 units. The
-       40-sample VREF spread grew to MISMATCH (pending), from the load's
+       40-sample VREF spread grew to 549.8 to 715.3 mV over the 34 samples that ran (sigma 37.0 mV, pending), from the load's
        mirrors and the pair's degeneration.
    * - R11
      - One LSB is 0.7% while the raw error's sigma is 0.35%, and the
@@ -161,8 +161,9 @@ signoff/vref.toml``, schematic), unless a row names another run.
        with a 16/2 pair, 8/2 latch and 1/1 tail, and a tap trim of 1.13% of
        R3.
      - array bench (lsb, range rows), comp bench, 40 samples of the wake
-     - LSB LSB at tt, range RANGE. comp sigma COMPSIGMA. mirror_error worst
-       MIRRORWORST over 40 samples (raw RAWWORST).
+     - LSB 0.235% at tt, codes 0 and 63 at -7.11% and +7.65% (no figure at ss_cold and ff_hot, where ngspice stops in the npn, pending). Comparator sigma 1.00, 0.99 and 1.10 mV, mean -0.63, -0.51 and -0.53 mV at tt, ss_cold and ff_hot. mirror_error worst
+       1.05% over the 34 of 40 samples that ran (raw 1.52%); the other 6 stop in
+       the npn (pending).
    * - R12, R17
      - At ss, 1.08 V and 85 C the core never starts, and without the
        amplifier's offset a fixed release level holds the core down when
@@ -174,7 +175,7 @@ signoff/vref.toml``, schematic), unless a row names another run.
        (VREF at -40 and 85 C, 1.08 and 1.32 V, every corner)
      - start_us 7.39 us at tt, 10.39 us at ss_cold (pending), and no figure
        at ff_hot, where ngspice stops in Q2 near zero current. The -40 C
-       cases start in 5.9 and 6.9 us at tt. vref_ends: VREFENDS.
+       cases start in 5.9 and 6.9 us at tt. vref_ends 579.6 to 622.3 mV where measured; ff_hot at 85 C and 1.08 V stops in Q2, and ss_cold at 85 C and 1.08 V has not settled (pending).
    * - R13
      - The wake bench took a moving value as final, the loop bench missed
        the slow mode, and the line deck never used {vdd}.
@@ -219,5 +220,5 @@ signoff/vref.toml``, schematic), unless a row names another run.
      - costs vref, function and mirror_error
      - Both are rows at tt now (clock_rate, strobe_recovery).
      - clock_rate and strobe benches
-     - CLOCKRATE; STROBE.
+     - clock_rate -3.48 mV and strobe_recovery 2.92 mV (code 0; 1.76 mV at code 32), both pending.
 
