@@ -99,10 +99,11 @@ Results
 -------
 
 Every figure below is from the CI run of ``signoff run signoff/vref.toml`` on
-2026-12-25 (commit 480420f), simulated on the schematic with estimated wire
-loads. The CI run of commit 4e1c3a0 gave the same figures. The first circuit meets the main function at every corner but not yet
-the VREF window, the TC or the wake time at the corners. The open rows and
-their reasons are on the pending list, ``signoff/pending``.
+2026-12-25 (commit b606484), simulated on the schematic with estimated wire
+loads. The repaired circuit meets the main function, the VREF window and the
+wake time at every corner, but not yet the VREF spread over mismatch, the TC
+or the ripple, and several runs stop in the core's npn13G2 near zero current.
+The open rows and their reasons are on the pending list, ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -114,63 +115,67 @@ their reasons are on the pending list, ``signoff/pending``.
      - ff_hot (1.32 V, 85 C)
    * - Mirror error after the search (%)
      - 2
-     - 0.51
-     - 1.02
-     - 0.82
+     - 0.06
+     - 1.42
+     - 0.05
    * - VREF (mV)
      - 560 to 640
-     - 619.1
-     - 523.2
-     - 662.3
+     - 610.5
+     - 615.5
+     - 618.8
    * - VREF over 40 mismatch samples (mV)
      - 560 to 640
-     - 601.3 to 636.4, sigma 9.4
+     - 549.8 to 715.3 over the 34 samples that ran
      -
      -
-   * - Mirror error, worst of 40 samples (%)
-     - 2
-     - 1.73
+   * - Mirror error before and after the search, worst of 40 samples (%)
+     - 2 after
+     - 1.52 before, 1.05 after, over the 34 samples that ran
      -
      -
    * - Box TC, code held (ppm/C)
      - 80
-     - 270
+     - 130.6
+     - 182.5
      - no figure
-     - 994
    * - Comparator offset, sigma of 40 samples (mV)
      - 3
-     - 2.34
-     - 2.48
-     - 2.17
+     - 1.00
+     - 0.99
+     - 1.10
    * - Ripple at 85 C (mV)
      - 3
-     - 1.70
-     - 3.60
-     - 1.56
+     - 3.70
+     - no figure
+     - 1.52
    * - Enable to VREF within 0.5% (us)
      - 20
-     - 18.7
-     - 21.7
-     - 20.7
+     - 15.7
+     - 19.7
+     - 17.7
    * - Supply current (uA)
      - 20
-     - 15.39
+     - 16.97
      -
      -
    * - Loop phase margin (deg)
      - 45
-     - 57.9
-     - no figure
-     - 58.1
+     - 57.7
+     - 57.8
+     - 58.4
    * - Start-up (us)
      - 10
-     - 13.39
+     - 7.39
+     - 10.39
      - no figure
-     - 5.39
+   * - Code step, codes 31 to 32 (%)
+     - 0.1 to 0.25
+     - 0.235
+     -
+     -
 
-Line regulation is not taken by the sign-off run, because the line deck sets
-its supplies itself. Run alone at tt, the deck gives 599.3 mV at 1.08 V and
-636.9 mV at 1.32 V, 37.7 mV apart against the stretch goal of 2 mV.
+The line deck gives no figure yet: 35 us after the step to 1.08 V, VREF still
+moves by 1.15 mV over seven periods at tt.
 
 Curves
 ------
@@ -178,13 +183,14 @@ Curves
 .. figure:: img/wake_tt.png
 
    Wake at tt from power-down with C_hold empty: EN rises at 2.3 us, the
-   search runs from 6 to 13 us with VREF held, and READY rises four periods
-   later. From the wake bench of the CI run.
+   search runs from 6 to 13 us with VREF held at the value that the wait left,
+   and READY rises four periods later, while VREF is still 2.4% high. From the
+   wake bench of the CI run.
 
 .. figure:: img/tc.png
 
-   VREF against temperature with code 32 held, found by the search at 27 C.
-   From the tc bench of the CI run at tt and ff_hot. At ss_cold the bench gave
-   no figure, because VREF had not settled at 27 C after 40 us.
+   VREF against temperature with the code found by the search at 27 C held.
+   From the tc bench of the CI run at tt and ss_cold. At ff_hot the search run
+   stopped in the core's npn13G2, so the bench gave no figure.
 
 The plots are written by ``doc/plots.py`` from the run folders of that run.

@@ -1,11 +1,15 @@
 Design-review runs outside CI
 =============================
 
-Four runs that the design review asks for are kept in ``runs/review.toml`` and
-run with ``make review`` (``signoff sim runs/review.toml NAME --corner tt``).
-They are diagnostics, not rows, and CI does not run them. The figures below
-are from one ``make review`` pass at tt on 2026-12-25, simulated on the
-schematic with the netlists that commit 480420f holds; the pass took 19 min 28 s.
+Four runs that the design review asks for were kept in ``runs/review.toml``
+and run with ``make review`` (``signoff sim runs/review.toml NAME --corner
+tt``). The first figures below are from one ``make review`` pass at tt on
+2026-12-25, simulated on the schematic with the netlists that commit 480420f
+holds; the pass took 19 min 28 s. R2 and R5 are now benches of the sign-off
+configuration (clock_rate and strobe, rows clock_rate and strobe_recovery at
+tt), so CI runs them. In the CI run of commit b606484 they gave -3.48 mV and
+2.92 mV (schematic), both on the pending list. R6 and R8 stay in
+``runs/review.toml``.
 
 R2, clock rate (r2)
 -------------------
