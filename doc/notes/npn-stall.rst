@@ -23,10 +23,21 @@ because its amplifier's standing offset pulled the core up from any state.
 The start-up's replica npns already hit it, and there self-heating is turned
 off (selft=0), because they carry tens of nA.
 
+Attempts
+--------
+
+* Self-heating off (selft=0) on the 36 units of Q1 and Q2, in a copy of
+  commit bafbc2c that is not committed: the wake at ff_hot, 85 C and 1.08 V,
+  which stopped at 2.3 us in CI, runs to its end with VREF 621.42 mV, a
+  mirror error of 0.39% and 19.42 uA (``signoff sim signoff/vref.toml wake
+  --corner ff_hot --at vdd=1.08 --samples 0``, schematic). The same command's
+  run at -40 C and 1.08 V gives 579.59 mV and a mirror error of 2.69%.
+
 Status
 ------
 
-Not mended yet. The core's devices dissipate a few microwatts at 4 uA, so
+Not mended in the product yet, because every row has to be run again with
+the change. The core's devices dissipate a few microwatts at 4 uA, so
 their self-heating is negligible, and the next step is selft=0 on Q1 and Q2 as
 well, rerun at every corner, with gear integration and reltol=1e-4 kept. The
 rows that lose figures stand in signoff/pending with the stop named.

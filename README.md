@@ -40,43 +40,55 @@ and each design failure met so far has a short note in `doc/notes/`.
 ## Results
 
 Figures from the CI run of `signoff run signoff/vref.toml` on 2026-12-25
-(commit 480420f, verdict SIGNOFF OPEN; the CI run of commit 4e1c3a0 gave the
-same figures), every one simulated on the schematic
-with estimated wire loads; no block is drawn yet. Rows that a corner's bench
-could not measure name the reason in `signoff/pending`, which also lists each
-unmet row.
+(commit b606484, verdict SIGNOFF OPEN), every one simulated on the schematic
+with estimated wire loads; no block is drawn yet. The circuit now has the
+recharge buffer, the offset-free amplifier, the bridged array, the 1 mV
+comparator and the start-up that tracks VBE1. A row that a corner's bench
+could not measure names the reason in `signoff/pending`, which also lists each
+unmet row. "npn stop" marks a run that ngspice ended with a timestep too small
+in the core's npn13G2 (see the design note on that stall).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, mirror error after the search (%) | at most 2 | 0.51 (schematic) | | | met |
-| function, every corner (%) | at most 2 | 0.51 (schematic) | 1.02 (schematic) | 0.82 (schematic) | met |
-| vref (mV) | 560 to 640 | 619.1 (schematic) | 523.2 (schematic) | 662.3 (schematic) | pending |
-| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 601.3 to 636.4 (schematic) | | | met |
-| tc, code held (ppm/C) | at most 80 | 270 (schematic) | no figure | 994 (schematic) | pending |
-| mirror_error, worst of 40 samples (%) | at most 2 | 1.73 (schematic) | | | met |
-| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.84 (schematic) | | | printed |
-| comp_offset, sigma of 40 samples (mV) | at most 3 | 2.34 (schematic) | 2.48 (schematic) | 2.17 (schematic) | met |
-| ripple at 85 C (mV) | at most 3 | 1.70 (schematic) | 3.60 (schematic) | 1.56 (schematic) | pending |
-| wake_time (us) | at most 20 | 18.7 (schematic) | 21.7 (schematic) | 20.7 (schematic) | pending |
-| supply_current (uA) | at most 20 | 15.39 (schematic) | | | met |
-| line_regulation (mV) | stretch, 2 | not taken by signoff | | | pending |
-| tc_typical (ppm/C) | stretch, 40 | 270 (schematic) | | | unmet stretch |
-| loop_stability, phase margin (deg) | at least 45 | 57.9 (schematic) | no figure | 58.1 (schematic) | pending |
-| startup (us) | at most 10 | 13.39 (schematic) | no figure | 5.39 (schematic) | pending |
+| function_tt, mirror error after the search (%) | at most 2 | 0.06 (schematic) | | | met |
+| function, every corner (%) | at most 2 | 0.06 (schematic) | 1.42 (schematic) | 0.05 (schematic) | met |
+| vref (mV) | 560 to 640 | 610.5 (schematic) | 615.5 (schematic) | 618.8 (schematic) | met |
+| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 549.8 to 715.3 over 34 samples, 6 npn stops (schematic) | | | pending |
+| tc, code held (ppm/C) | at most 80 | 130.6 (schematic) | 182.5 (schematic) | npn stop | pending |
+| mirror_error, worst of 40 samples (%) | at most 2 | 1.05 over 34 samples, 6 npn stops (schematic) | | | pending |
+| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 1.52 over 34 samples (schematic) | | | printed |
+| comp_offset, sigma of 40 samples (mV) | at most 3 | 1.00 (schematic) | 0.99 (schematic) | 1.10 (schematic) | met |
+| ripple at 85 C (mV) | at most 3 | 3.70 (schematic) | not settled at 30 us | 1.52 (schematic) | pending |
+| wake_time (us) | at most 20 | 15.7 (schematic) | 19.7 (schematic) | 17.7 (schematic) | met |
+| supply_current (uA) | at most 20 | 16.97 (schematic) | | | met |
+| line_regulation (mV) | stretch, 2 | not settled | not settled, npn stop | not settled | pending |
+| tc_typical (ppm/C) | stretch, 40 | 130.6 (schematic) | | | unmet stretch |
+| loop_stability, phase margin (deg) | at least 45 | 57.7 (schematic) | 57.8 (schematic) | 58.4 (schematic) | met |
+| startup (us) | at most 10 | 7.39 (schematic) | 10.39 (schematic) | npn stop | pending |
 | model_agreement (mV) | at most 3 | no model yet | | | pending |
 | logic_bench, failures | 0 | 0 (Icarus) | | | met |
 | logic_reset, unknown outputs | 0 | 0 (Icarus) | | | met |
 | flow_violations | 0 | 0 (routed) | | | met |
 | flow_setup_slack (ns) | at least 0 | 18.985 (routed) | | | met |
 | flow_hold_slack (ns) | at least 0 | 0.251 (routed) | | | met |
-| comp_offset_mean, project row (mV) | -1 to 1 | 0.20 (schematic) | 0.16 (schematic) | 0.16 (schematic) | met |
-| ready_error, project row (%) | at most 0.5 | 0.33 (schematic) | 36.5 (schematic) | 7.1 (schematic) | pending |
-| hold_offset, project row (mV) | -0.5 to 0.5 | -9.69 (schematic) | -2.00 (schematic) | -16.9 (schematic) | pending |
-| startup_charge, project row (fC) | at most 1 | 0.38 (schematic) | 0.64 (schematic) | 5.02 (schematic) | pending |
+| comp_offset_mean, project row (mV) | -1 to 1 | -0.63 (schematic) | -0.51 (schematic) | -0.53 (schematic) | met |
+| ready_error, project row (%) | at most 0.5 | 2.40 (schematic) | 8.79 (schematic) | 4.07 (schematic) | pending |
+| hold_offset, project row (mV) | -0.5 to 0.5 | 0.31 (schematic) | -1.39 (schematic) | 0.27 (schematic) | pending |
+| startup_charge, project row (fC) | at most 1 | 0.005 (schematic) | 0.00002 (schematic) | 0.42 (schematic) | met |
+| dead_time, project row (ns) | at least 5 | 10.08 (schematic) | 11.60 (schematic) | 9.98 (schematic) | met |
+| lsb, project row (%) | 0.1 to 0.25 | 0.235 (schematic) | | | met |
+| range_low and range_high, codes 0 and 63 (%) | -3 and +3 | -7.11, +7.65 (schematic) | npn stop | npn stop | pending |
+| recharge_copy, project row | at least 0.9 | not settled | not settled | 0.915 (schematic) | pending |
+| recharge_vdrv, project row (mV) | -1 to 1 | not settled | not settled | 1.49 (schematic) | pending |
+| vref_ends, -40 and 85 C, 1.08 and 1.32 V (mV) | 560 to 640 | 580.8 to 620.7 (schematic) | 610.3 to 622.3, one not settled | 579.6 to 618.8, one npn stop | pending |
+| clock_rate, 0.5 MHz against 1 MHz (mV) | -1 to 1 | -3.48 (schematic) | | | pending |
+| strobe_recovery, project row (mV) | at most 0.6 | 2.92 (schematic) | | | pending |
 
-The line deck itself prints 37.7 mV at tt (`signoff sim signoff/vref.toml line
---corner tt`). One wake run at tt took 88 s on one thread in that run, and the whole
-of CI took 19 min 54 s on 8 cores (20 min 10 s for commit 4e1c3a0).
+One wake run at tt took about 160 s of CPU on one thread while CI used the
+other cores (16 min 15 s of user time for the six runs that `signoff sim
+signoff/vref.toml wake --corner tt --samples 0 -j 1` makes), against 73 s for
+the first circuit's shorter run on an idle machine, and the whole of CI took
+50 min 24 s on 8 cores (the run of commit b606484).
 
 ## Use
 
@@ -87,8 +99,9 @@ Two commands set everything up on a fresh machine and run the work:
 
 Both make a Python venv in `build/venv` with the packages of
 `requirements.txt`. `make signoff` runs every sign-off configuration in
-`signoff/` whole, and `make review` the design-review runs of
-`runs/review.toml`, which are not part of CI. `.ci/run` installs its packages
+`signoff/` whole, `make review` the design-review runs of `runs/review.toml`
+and `make crossings` each block's shortest bench at the crossings of
+`runs/crossings.toml`, which are not part of CI. `.ci/run` installs its packages
 and runs `make test` and `make signoff`.
 
 The project needs the sign-off command `signoff`, installed on the machine,
