@@ -19,10 +19,11 @@ IDLE_C = "w=5.5u l=5.5u"
 
 
 def npn():
+    # self-heating off: a few uW in each unit, and its thermal node stalls ngspice near zero current
     lines = [HEADER, "* Banba diode pair: Q1 4 units at VA, Q2 32 units at QB",
              ".subckt vref_npn VA QB VSS"]
-    lines += [f"xq1_{i} VA VA VSS VSS npn13G2 Nx=1" for i in range(4)]
-    lines += [f"xq2_{i} QB QB VSS VSS npn13G2 Nx=1" for i in range(32)]
+    lines += [f"xq1_{i} VA VA VSS VSS npn13G2 Nx=1 selft=0" for i in range(4)]
+    lines += [f"xq2_{i} QB QB VSS VSS npn13G2 Nx=1 selft=0" for i in range(32)]
     lines.append(".ends vref_npn")
     return lines
 
