@@ -1,12 +1,11 @@
 """Mirror error of the output branch at held codes, and the array's LSB and range."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from artful import measure, waves
+from artful import measure, post, waves
 
 CODES = (31, 32, 0, 63)
 COLUMNS = ["time", "v(rck)", "i(vb)", "i(vo)"]
@@ -27,9 +26,9 @@ def _last_edges(data):
     return edges[-3:]
 
 
-def period_errors(data):
+def period_errors(data, edges=None):
     """Mirror error in % over each of the last two full RCK periods."""
-    edges = _last_edges(data)
+    edges = _last_edges(data) if edges is None else edges
     return np.array([measure.mirror_error_pct(data["time"], data["i(vo)"], data["i(vb)"], start, end)
                      for start, end in zip(edges[:-1], edges[1:])])
 
@@ -37,10 +36,11 @@ def period_errors(data):
 def settled_error(data):
     """Error of the last period, if it and branch B's current agree with the period before.
     A core that is still starting can hold the ratio steady at the wrong current."""
-    previous, last = period_errors(data)
+    edges = _last_edges(data)
+    previous, last = period_errors(data, edges)
     if abs(last - previous) > SETTLED_PCT:
         raise ValueError(f"not settled, the last two periods give {previous:.4f} and {last:.4f} %")
-    before, after = measure.period_averages(data["time"], data["i(vb)"], _last_edges(data))
+    before, after = measure.period_averages(data["time"], data["i(vb)"], edges)
     drift = 100 * (after / before - 1)
     if abs(drift) > SETTLED_PCT:
         raise ValueError(f"not settled, branch B moves by {drift:.4f} % in the last period")
@@ -67,16 +67,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.array",
-                                     description="Print the array bench figures.")
-    parser.add_argument("folder", help="run folder that holds the bench's wrdata files")
-    args = parser.parse_args(argv)
-    results, errors = figures(args.folder)
-    for name, value in results:
-        print(f"{name} = {value:.6f}")
-    for error in errors:
-        print(f"artful.array: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return post.run_folder(argv, "artful.array", "Print the array bench figures.", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 """Per-period multiplier and phase margin of the sampled reference loop."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from artful import measure, waves
+from artful import measure, post, waves
 
 CONFIGURATIONS = ("normal", "search")
 # V(LP) is the amplifier output VDRV
@@ -17,16 +16,6 @@ MIN_PERIODS = 20
 # Between two of its samples the baseline may move by less than the step, or the loop is
 # still starting and its gain is not the settled one.
 SETTLED_DRIFT = 1.0
-# a baseline may carry numerical noise in its kick source, never a pulse
-BASELINE_KICK_FRACTION = 1e-3
-
-
-def _kick_end(data, path):
-    current = np.abs(data["i(vkick)"])
-    peak = float(current.max())
-    if not peak > 0:
-        raise ValueError(f"{path}: no charge step in i(vkick)")
-    return float(data["time"][np.flatnonzero(current > peak / 2)[-1]]), peak
 
 
 def _sample(data, times, path):
@@ -40,9 +29,7 @@ def multiplier(base, kicked, base_name="baseline", kicked_name="kicked"):
     """Slowest mode of the V(lp) difference (VDRV) sampled late in evaluate over every
     period from the charge step to the end of the run: its complex per-period multiplier,
     the number of modes fitted, and the first of those differences."""
-    t_kick, peak = _kick_end(kicked, kicked_name)
-    if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
-        raise ValueError(f"{base_name}: the baseline carries a charge step")
+    _, t_kick, _ = measure.kick_pulse(base, kicked, base_name, kicked_name)
 
     t = base["time"]
     rck = base["v(rck)"]
@@ -102,16 +89,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.loop",
-                                     description="Print the loop bench figures.")
-    parser.add_argument("folder", help="run folder that holds the bench's wrdata files")
-    args = parser.parse_args(argv)
-    results, errors = figures(args.folder)
-    for name, value in results:
-        print(f"{name} = {value:.6f}")
-    for error in errors:
-        print(f"artful.loop: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return post.run_folder(argv, "artful.loop", "Print the loop bench figures.", figures)
 
 
 if __name__ == "__main__":

@@ -116,6 +116,21 @@ def mirror_error_pct(t, i_out, i_ref, t0, t1):
     return 100 * (window_average(t, i_out, t0, t1) / reference - 1)
 
 
+def kick_pulse(base, kicked, base_name="baseline", kicked_name="kicked", baseline_fraction=1e-3):
+    """First and last instants above half its peak of the pulse in the kicked run's
+    i(vkick), and that peak. The baseline may carry numerical noise in its kick source, up
+    to baseline_fraction of the peak, never a pulse."""
+    current = np.abs(kicked["i(vkick)"])
+    peak = float(current.max())
+    if not peak > 0:
+        raise ValueError(f"{kicked_name}: no step in i(vkick)")
+    if float(np.abs(base["i(vkick)"]).max()) > baseline_fraction * peak:
+        raise ValueError(f"{base_name}: the baseline carries a step in i(vkick)")
+    above = np.flatnonzero(current > peak / 2)
+    t = kicked["time"]
+    return float(t[above[0]]), float(t[above[-1]]), peak
+
+
 def _prediction(d, order):
     """Coefficients and residual power of the least-squares linear prediction
     d[n] = c1 d[n-1] + ... + cp d[n-p] of the given order."""

@@ -1,12 +1,11 @@
 """Fraction of a VDRV step that one recharge copies onto each mirror gate."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from artful import measure, waves
+from artful import measure, post, waves
 
 # every gate on the recharge bus; leg P has a fixed bias and no gate of its own there
 GATES = ("a", "b", "o", "t")
@@ -21,15 +20,6 @@ MIN_STEP = 1e-3
 # the baseline may move across the recharge by less than this part of the step, or the
 # loop is still starting and the copy is not what the bench measures
 SETTLED_DRIFT = 0.5
-BASELINE_KICK_FRACTION = 1e-3
-
-
-def _kick_start(data, path):
-    current = np.abs(data["i(vkick)"])
-    peak = float(current.max())
-    if not peak > 0:
-        raise ValueError(f"{path}: no current step in i(vkick)")
-    return float(data["time"][np.flatnonzero(current > peak / 2)[0]]), peak
 
 
 def _at(data, name, time, path):
@@ -57,9 +47,7 @@ def recharge_window(data, after, path):
 def copy_figures(base, kicked, base_name="baseline", kicked_name="kicked"):
     """Per-gate copy fractions of the recharge after the step, VDRV's largest change across
     that recharge in either run and the step itself, both in V."""
-    t_kick, peak = _kick_start(kicked, kicked_name)
-    if float(np.abs(base["i(vkick)"]).max()) > BASELINE_KICK_FRACTION * peak:
-        raise ValueError(f"{base_name}: the baseline carries a current step")
+    t_kick, _, _ = measure.kick_pulse(base, kicked, base_name, kicked_name)
 
     start, end = recharge_window(kicked, t_kick, kicked_name)
     base_window = recharge_window(base, t_kick, base_name)
@@ -117,16 +105,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.mirror",
-                                     description="Print the mirror bench figures.")
-    parser.add_argument("folder", help="run folder that holds the bench's wrdata files")
-    args = parser.parse_args(argv)
-    results, errors = figures(args.folder)
-    for name, value in results:
-        print(f"{name} = {value:.6f}")
-    for error in errors:
-        print(f"artful.mirror: {error}", file=sys.stderr)
-    return 1 if errors else 0
+    return post.run_folder(argv, "artful.mirror", "Print the mirror bench figures.", figures)
 
 
 if __name__ == "__main__":

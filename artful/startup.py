@@ -1,12 +1,11 @@
 """Start-up times of the startup bench from its wrdata files."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from artful import measure, waves
+from artful import measure, post, waves
 
 # figure, file, start signal, fraction of its final value that marks the start
 CASES = [
@@ -91,20 +90,16 @@ def figures(folder):
     return results, errors
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m artful.startup",
-                                     description="Print the startup bench figures.")
-    parser.add_argument("folder", help="run folder of the startup bench")
-    args = parser.parse_args(argv)
-
-    results, errors = figures(args.folder)
+def summary(folder):
+    """figures, with start_us, the slowest case, ahead of the cases when every case gave one."""
+    results, errors = figures(folder)
     if not errors:
-        print(f"start_us = {max(value for _, value in results):.6f}")
-    for name, value in results:
-        print(f"{name} = {value:.6f}")
-    for error in errors:
-        print(f"artful.startup: {error}", file=sys.stderr)
-    return 1 if errors else 0
+        results = [("start_us", max(value for _, value in results)), *results]
+    return results, errors
+
+
+def main(argv=None):
+    return post.run_folder(argv, "artful.startup", "Print the startup bench figures.", summary)
 
 
 if __name__ == "__main__":

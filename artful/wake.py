@@ -54,8 +54,7 @@ def figures(data):
     if periods.size < 4:
         raise MissingEvent(f"fewer than 3 RCK periods after EN rises ({max(periods.size - 1, 0)})")
     last = (periods[-2], periods[-1])
-    vref_avg = measure.window_average(t, vref, *last)
-    vref_before = measure.window_average(t, vref, periods[-3], periods[-2])
+    vref_before, vref_avg = measure.period_averages(t, vref, periods[-3:])
     if not vref_before > 0:
         raise MissingEvent(f"VREF averages {1e3 * vref_before:g} mV in the last period but one")
     drift = 100 * (vref_avg / vref_before - 1)

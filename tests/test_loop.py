@@ -202,7 +202,7 @@ def test_kick_in_baseline(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", 0.2, -0.1)
     write_run(folder / "search_base.dat", 11, END_US, current=0.25e-6)
     code, out, err = run(capsys, folder)
-    assert code != 0 and "carries a charge step" in err
+    assert code != 0 and "carries a step" in err
     assert "pm_deg" not in parse(out)
 
 
@@ -231,7 +231,7 @@ def test_no_kick(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", 0.2, -0.1)
     write_run(folder / "normal_kick.dat", 20, END_US, difference(0.2, 3e-3, END_US), 0.0)
     code, out, err = run(capsys, folder)
-    assert code != 0 and "no charge step" in err
+    assert code != 0 and "no step in i(vkick)" in err
     assert "m_normal" not in parse(out)
 
 

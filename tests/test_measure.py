@@ -223,6 +223,29 @@ def test_mirror_error_rejects_reference(ref):
 N = np.arange(24)
 
 
+def _kick_record(start, width, amplitude):
+    t = np.linspace(0, 10e-6, 10001)
+    return {"time": t, "i(vkick)": np.where((t >= start) & (t < start + width), amplitude, 0.0)}
+
+
+@pytest.mark.parametrize("amplitude", [2e-6, -2e-6])
+def test_kick_pulse_edges(amplitude):
+    start, end, peak = measure.kick_pulse(_kick_record(4e-6, 0, 0), _kick_record(3e-6, 50e-9, amplitude))
+    assert start == pytest.approx(3e-6, abs=1e-9)
+    assert end == pytest.approx(3.049e-6, abs=1e-9)
+    assert peak == pytest.approx(2e-6)
+
+
+def test_kick_pulse_rejects_kicked_baseline():
+    with pytest.raises(ValueError, match="baseline carries a step"):
+        measure.kick_pulse(_kick_record(3e-6, 50e-9, 1e-8), _kick_record(3e-6, 50e-9, 2e-6))
+
+
+def test_kick_pulse_rejects_no_pulse():
+    with pytest.raises(ValueError, match="no step"):
+        measure.kick_pulse(_kick_record(3e-6, 0, 0), _kick_record(3e-6, 0, 0))
+
+
 @pytest.mark.parametrize("m", [0.3, -0.41, 0.9])
 @pytest.mark.parametrize("scale", [1e-3, -2.5])
 def test_slowest_mode_single(m, scale):

@@ -106,14 +106,14 @@ def test_kick_in_baseline(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", {"a": 1.0})
     write_run(folder / "mirror_base.dat", 1, current=0.5e-6)
     code, values, err = run(capsys, folder)
-    assert code != 0 and "carries a current step" in err and values == {}
+    assert code != 0 and "carries a step" in err and values == {}
 
 
 def test_no_kick(tmp_path, capsys):
     folder = run_folder(tmp_path / "run", {"a": 1.0})
     write_run(folder / "mirror_kick.dat", 2, 5e-3, {"a": 1.0})
     code, values, err = run(capsys, folder)
-    assert code != 0 and "no current step" in err and values == {}
+    assert code != 0 and "no step in i(vkick)" in err and values == {}
 
 
 def test_unsettled_baseline(tmp_path, capsys):
