@@ -35,9 +35,10 @@ vt dt lt 0
 vp dp lp 0
 vpd vdd pds 0
 
-* 50 nA into VDRV from the start of late evaluate on. The output stage holds VDRV, so a
-* charge step would be gone by the recharge; a current that stays moves VDRV by a few mV.
-ikick 0 kick pwl(0 0 6.6u 0 6.601u {kick})
+* 50 nA into VDRV from the start of late evaluate on, 18.3 us after EN, once the wake has
+* settled at every corner. The output stage holds VDRV, so a charge step would be gone by the
+* recharge; a current that stays moves VDRV by a few mV.
+ikick 0 kick pwl(0 0 20.6u 0 20.601u {kick})
 vkick kick lp 0
 
 cload vref 0 1p
@@ -50,11 +51,11 @@ cload vref 0 1p
 * settling cancels.
 set wr_singlescale
 set wr_vecnames
-tran 1n 7.2u uic
+tran 1n 21.2u uic
 wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
 alterparam kick=50n
 reset
-tran 1n 7.2u uic
+tran 1n 21.2u uic
 wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
 .endc
 .end

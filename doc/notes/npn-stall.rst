@@ -33,11 +33,30 @@ Attempts
   --corner ff_hot --at vdd=1.08 --samples 0``, schematic). The same command's
   run at -40 C and 1.08 V gives 579.59 mV and a mirror error of 2.69%.
 
+* Self-heating off on Q1 and Q2 in the product (``netlist/generate.py``). The
+  wakes of ``signoff sim signoff/vref.toml wake --samples 0`` at tt, ss_cold and
+  ff_hot with their temperature and supply ends (18 runs, schematic) all run to
+  their end; ff_hot at 85 C and 1.08 V gives 621.42 mV. The startup bench at
+  ff_hot still stops in Q1 (xq1_0), at 4.99 us in the 10 us supply ramp (VDD
+  at 0.66 V, branch B at 0.54 uA) and at 3.58 us in the -40 C case with -3 mV
+  of offset, so the thermal node was not the only cause there.
+* The ramp case alone, as a hand-run copy of that deck stopped at 8 us, with
+  one change at a time: the stop at 4.99 us is repeated as it is, and each of
+  a 2 ns largest step, trtol=1, gmin=1e-10 and rshunt=1e12 gets past it. The
+  largest step and trtol=1 cost two to three times the time points, and gmin at
+  1e-10 S is a large conductance on every junction. rshunt=1e12 puts 1 pA/V
+  from every node to ground, which moves C_hold (1.5 pF at 0.6 V) by under
+  1 uV in a period and a floating mirror gate (about 0.2 pF) by under 5 uV in
+  an evaluate phase, well below every figure's resolution, at the fewest extra
+  points (3100 for 8 us against 1689 for the 5 us before the stop).
+* rshunt=1e12 with gear integration and reltol=1e-4 in the configuration's
+  simulator options: the startup bench at ff_hot runs every case to its end
+  (start_us 8.94 us, ``signoff sim signoff/vref.toml startup --corner ff_hot``,
+  schematic).
+
 Status
 ------
 
-Not mended in the product yet, because every row has to be run again with
-the change. The core's devices dissipate a few microwatts at 4 uA, so
-their self-heating is negligible, and the next step is selft=0 on Q1 and Q2 as
-well, rerun at every corner, with gear integration and reltol=1e-4 kept. The
-rows that lose figures stand in signoff/pending with the stop named.
+Mended by both changes. Every row that stopped in the npn13G2 before is run
+again with them in the next CI run; a stop that remains is named in
+signoff/pending with its row.
