@@ -49,14 +49,30 @@ Attempts
   1 uV in a period and a floating mirror gate (about 0.2 pF) by under 5 uV in
   an evaluate phase, well below every figure's resolution, at the fewest extra
   points (3100 for 8 us against 1689 for the 5 us before the stop).
-* rshunt=1e12 with gear integration and reltol=1e-4 in the configuration's
-  simulator options: the startup bench at ff_hot runs every case to its end
-  (start_us 8.94 us, ``signoff sim signoff/vref.toml startup --corner ff_hot``,
-  schematic).
+* rshunt=1e12 in the configuration's simulator options: the startup bench at
+  ff_hot runs every case to its end (start_us 8.94 us, ``signoff sim
+  signoff/vref.toml startup --corner ff_hot``, schematic), but the wake at
+  ss_cold and 85 C, which ran to its end without it, now stops at 4.11 us. A
+  copy of that run stopped at 6 us gets past 4.11 us without rshunt, with
+  rshunt=1e13 or 1e11, with itl4=50 or with trtol=1, and stops with rshunt=1e12
+  alone, with maxord=2 or with itl4=50 added. The -40 C case of the startup bench
+  at ff_hot gets past its stop with rshunt=1e12, with gmin=1e-11 and rshunt=1e12,
+  or with trtol=1, and stops with rshunt=1e11 or 1e13, gmin=1e-11 or itl4=50
+  alone; gmin=1e-11 with rshunt=1e12 then stops the 10 us ramp at 4.95 us. Only
+  trtol=1 got past all three, at 1.6 to 2.5 times the time points, which CI's
+  time cannot carry. The stops come at the same instant whatever the option,
+  just after a switching edge (0.58 us into the period, and just after REC
+  falls), so they are a convergence failure at an edge rather than a drift.
+* Two of the tt mismatch samples that stopped in Q2 in CI (seeds 12 and 16, at
+  2.31 and 4.60 us) rerun from their CI decks with self-heating off and nothing
+  else changed: both run to 30 us, with and without rshunt=1e12.
+* The product keeps self-heating off and no shunt in the configuration. The
+  startup bench alone sets rshunt=1e12 in its deck, where 1 pA/V moves none of
+  its figures (a start time to 10% of the final current).
 
 Status
 ------
 
-Mended by both changes. Every row that stopped in the npn13G2 before is run
-again with them in the next CI run; a stop that remains is named in
-signoff/pending with its row.
+Mended for the runs tried. Convergence at an edge near zero current depends on
+the options in ways no single option set covers, so a stop that remains in CI is
+named in signoff/pending with its row, and trtol=1 on that bench is the next step.
