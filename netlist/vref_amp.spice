@@ -10,25 +10,26 @@ xntb sb tg VSS VSS sg13_lv_nmos w=2.4u l=4u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xtgn tg EVL LT VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtgp tg EVLB LT VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xtgz tg ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* degeneration: 0.8 MOhm always, which cuts gm by about three for the full copy's loop gain
-* while the slew rate stays, and 3.3 MOhm more in search for the string's extra gain of 5.6
-xrdn sa sm VSS rppd w=0.5u l=1560u b=0
-xrds sm sb VSS rppd w=0.5u l=6350u b=0
-xdn sm SEARCHB sb VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdp sm SEARCH sb VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sources joined in normal use, so the tails act as one and their mismatch drops out of the
+* offset; in search 1 MOhm between them cuts the pair's gm for the string's extra gain
+xrs sa sb VSS rppd w=0.5u l=1940u b=0
+xdn sa SEARCHB sb VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdp sa SEARCH sb VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* input pair, weak inversion, 20/2 um each: offset sigma 0.9 mV from the kit's matching
-xn1 d1 INP sa VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xn2 d2 INN sb VSS sg13_lv_nmos w=20u l=2u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+* input pair, weak inversion, 24/4 um each: offset sigma about 0.45 mV from the kit's matching
+xn1 d1 INP sa VSS sg13_lv_nmos w=24u l=4u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xn2 d2 INN sb VSS sg13_lv_nmos w=24u l=4u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
-* symmetric load: both pair drains sit on a diode, at one level over supply and temperature
-xp1 d1 d1 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp2 d2 d2 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp3 n3 d1 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp4 xo d2 VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.15/20 um at 0.2 uA has the current density of xno at 1 uA, so n3 sits at x's level
-xn3 n3 n3 VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-xn4 xo n3 VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* symmetric load: both pair drains sit on a diode, at one level over supply and temperature.
+* 4/4 um keeps VSG near 0.43 V at ss_cold, which leaves the pair about 0.13 V of drain headroom
+xp1 d1 d1 VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp2 d2 d2 VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp3 n3 d1 VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xp4 xo d2 VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 0.15/30 um: n3 sits 45 to 105 mV under x at the three corners, for a systematic offset near 0.13 mV;
+* a larger mirror matches better but its pole slows the integration late in evaluate
+xn3 n3 n3 VSS VSS sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn4 xo n3 VSS VSS sg13_lv_nmos w=0.15u l=30u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Outside late evaluate the diodes are joined and the output sits on n3, at about x's level,
 * while x floats on the Miller capacitor. In the recharge VA and VB fall and the pair nearly
@@ -80,7 +81,8 @@ xbc VDRV EVLB cap_cmim w=1.15u l=1.15u
 * power-down: VDRV and the bus to VDD, so every mirror gate sits at VDD, and the bias to ground.
 * x also goes to VDD, with the output device cut, so that when the start-up pulls VDRV down
 * about 0.55 V, the Miller capacitor leaves x near its working level instead of below ground.
-xpe4 X EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* x's pull-up is long: at 0.13 um it leaked 1.6 nA into x at ff_hot, 0.4 mV at the input
+xpe4 X EN VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xpe2 VDRV EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpe3 BUS EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xne1 LT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
