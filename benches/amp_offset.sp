@@ -2,7 +2,8 @@ ARTFUL error amplifier offset, in late evaluate with the core's VA and VB on its
 
 .param search=0
 
-vdd vdd 0 {vdd}
+* supply up in 50 ns from all nodes at zero: the operating point fails in some samples at ss_cold
+vdd vdd 0 pwl(0 0 50n {vdd})
 
 * amplifier held in late evaluate, through kit inverters
 vhigh high_n 0 0
@@ -28,10 +29,10 @@ xcore la lb lo ampp vol tapl vref search searchb low high low vdd 0 vref_core
 xamp ampp la vdrv x lt high search searchb high low vdd 0 low bus high low pbias vref_amp
 
 .control
-tran 20n 25u
+tran 20n 40u uic
 let difference = v(la) - v(ampp)
-meas tran early avg difference from=21u to=23u
-meas tran late avg difference from=23u to=25u
+meas tran early avg difference from=36u to=38u
+meas tran late avg difference from=38u to=40u
 * print nothing while the loop still moves
 if abs(late - early) < 10u
   let offset_mv = 1e3*late
