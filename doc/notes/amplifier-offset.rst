@@ -213,6 +213,13 @@ benches at each corner.
      - -9.54
      - -8.37
 
+On the wake bench with mismatch at tt (``signoff sim signoff/vref.toml wake
+--corner tt --samples 4 --at temp=27 --at vdd=1.2``, and again with
+``--seed 2``), VREF spans 604.4 to 627.4 mV over those 8 samples, against
+549.8 to 715.3 mV over 34 samples with the first symmetric amplifier. The
+samples' eval_offset_mv spans -2.43 to 0.23 mV, and their mirror error is at
+most 0.90%.
+
 The sigma at ss_cold is 1.06 mV, so the amp_offset row (at most 1 mV, the
 plan's budget for the amplifier) is missed there by 6%. The output mirror is
 the largest part. A 0.2/40 um mirror gave 0.99 mV at ss_cold but slowed the
@@ -227,6 +234,8 @@ while the loop is still settling from the start-up. With this amplifier VDRV
 steps down by about 8 mV at the start of the recharge that the bench
 measures (792 to 784 mV at tt, 950 to 942 mV at ff_hot) and stays down, so
 recharge_vdrv is -9.54 mV at ss_cold and -8.37 mV at ff_hot, against 1.49 mV
-at ff_hot before. The cause is not settled. At tt the run without the step
-still moves by 5.65 mV across the recharge, as before, so the bench gives no
-figure.
+at ff_hot before. The old 0.5/0.13 um x pull-up gives -7.63 mV, and the
+first amplifier's pair and load with the sources joined give -11.59 mV (mirror
+bench at ff_hot), so the step comes with the pair's full gm. The cause inside
+the loop is not settled. At tt the run without the step still moves by
+5.65 mV across the recharge, as before, so the bench gives no figure.
