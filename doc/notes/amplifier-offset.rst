@@ -44,7 +44,7 @@ degeneration and appeared at the input as dI R/2. The degeneration also
 divided the pair's gm by about three, so every mismatch of the load and the
 output mirror was referred to the input three times larger. The loop does not
 need the lower gm. With the pair's full gm and the Miller capacitor unchanged,
-the slowest modes at tt are m = -0.025 in normal use and -0.19 in search,
+the slowest modes at tt are m = -0.029 in normal use and -0.19 in search,
 against 0.026 and -0.068 before.
 
 How we measure it
@@ -54,7 +54,7 @@ The amplifier offset testbench holds vref_amp in late evaluate, with the core
 on its inputs, branches A and O and leg T as current sources, and a tenth of
 branch B with its gate on VDRV. That slow loop sets VA - VB to the
 amplifier's input offset, and the deck prints offset_mv once the difference
-moves by under 10 uV over 2 us. A sample costs about 1.5 s of CPU. The deck
+moves by under 10 uV over 2 us. A sample costs about 2 s of CPU. The deck
 sees only the static offset. The part that comes from the sampled operation
 (recharge dip, the two output paths' delays, leakage onto the floating x) is
 in the wake bench's hold_offset.
@@ -131,9 +131,10 @@ What each showed:
 * Large load and mirror devices do match, but the diode nodes and n3 then
   settle in hundreds of ns, so the pair's signal is still rising when late
   evaluate ends, and the common-mode recovery after the recharge dip reaches x
-  through the two output paths' different delays. The larger Miller capacitor
-  (sized for the old loop gain) was not needed, and was dropped with the 6/6
-  load.
+  through the two output paths' different delays. The larger Miller capacitor,
+  sized to keep the old loop gain, was tried with the 6/6 load only. Every
+  later run keeps the 31.6 um capacitor and 1 MOhm in search, and the loop
+  bench shows that the loop does not need the lower gain.
 * n3 sits below x, and the output mirror and the load copy then see
   different drain voltages. At tt the static offset moves by about 2.6 mV per
   volt of x - n3, so 0.15/30 um (n3 45 to 105 mV under x) gives 0.10 to 0.15 mV
