@@ -22,6 +22,8 @@ ib vdd lb 3.6u
 xmb lb vdrv vdd vdd sg13_lv_pmos w=2u l=5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 io vdd lo 4u
 it vdd lt 1u
+
+* leg P and the gate bus
 xmp vdrv pbias vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 cbus bus vdd 3p
 
