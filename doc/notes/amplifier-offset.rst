@@ -216,10 +216,11 @@ benches at each corner.
 
 On the wake bench with mismatch at tt (``signoff sim signoff/vref.toml wake
 --corner tt --samples 4 --at temp=27 --at vdd=1.2``, and again with
-``--seed 2``), VREF spans 604.4 to 627.4 mV over those 8 samples, against
-549.8 to 715.3 mV over 34 samples with the first symmetric amplifier. The
-samples' eval_offset_mv spans -2.43 to 0.23 mV, and their mirror error is at
-most 0.90%.
+``--seed 2`` and ``--seed 3``), VREF spans 593.7 to 627.4 mV over the 11 of
+12 samples that ran, against 549.8 to 715.3 mV over 34 samples with the first
+symmetric amplifier. The twelfth stops with a timestep too small in Q1
+(npn13G2) at 4.6 us, the core's known stall. The samples' eval_offset_mv
+spans -2.43 to 2.35 mV, and their mirror error is at most 0.90%.
 
 The sigma at ss_cold is 1.06 mV, so the amp_offset row (at most 1 mV, the
 plan's budget for the amplifier) is missed there by 6%. The output mirror is
