@@ -44,7 +44,7 @@ degeneration and appeared at the input as dI R/2. The degeneration also
 divided the pair's gm by about three, so every mismatch of the load and the
 output mirror was referred to the input three times larger. The loop does not
 need the lower gm. With the pair's full gm and the Miller capacitor unchanged,
-the slowest modes at tt are m = -0.025 in normal use and -0.19 in search,
+the slowest modes at tt are m = -0.029 in normal use and -0.19 in search,
 against 0.026 and -0.068 before.
 
 How we measure it
@@ -54,7 +54,7 @@ The amplifier offset testbench holds vref_amp in late evaluate, with the core
 on its inputs, branches A and O and leg T as current sources, and a tenth of
 branch B with its gate on VDRV. That slow loop sets VA - VB to the
 amplifier's input offset, and the deck prints offset_mv once the difference
-moves by under 10 uV over 2 us. A sample costs about 1.5 s of CPU. The deck
+moves by under 10 uV over 2 us. A sample costs about 2 s of CPU. The deck
 sees only the static offset. The part that comes from the sampled operation
 (recharge dip, the two output paths' delays, leakage onto the floating x) is
 in the wake bench's hold_offset.
@@ -131,9 +131,10 @@ What each showed:
 * Large load and mirror devices do match, but the diode nodes and n3 then
   settle in hundreds of ns, so the pair's signal is still rising when late
   evaluate ends, and the common-mode recovery after the recharge dip reaches x
-  through the two output paths' different delays. The larger Miller capacitor
-  (sized for the old loop gain) was not needed, and was dropped with the 6/6
-  load.
+  through the two output paths' different delays. The larger Miller capacitor,
+  sized to keep the old loop gain, was tried with the 6/6 load only. Every
+  later run keeps the 31.6 um capacitor and 1 MOhm in search, and the loop
+  bench shows that the loop does not need the lower gain.
 * n3 sits below x, and the output mirror and the load copy then see
   different drain voltages. At tt the static offset moves by about 2.6 mV per
   volt of x - n3, so 0.15/30 um (n3 45 to 105 mV under x) gives 0.10 to 0.15 mV
@@ -213,6 +214,14 @@ benches at each corner.
      - -9.54
      - -8.37
 
+On the wake bench with mismatch at tt (``signoff sim signoff/vref.toml wake
+--corner tt --samples 4 --at temp=27 --at vdd=1.2``, and again with
+``--seed 2`` and ``--seed 3``), VREF spans 593.7 to 627.4 mV over the 11 of
+12 samples that ran, against 549.8 to 715.3 mV over 34 samples with the first
+symmetric amplifier. The twelfth stops with a timestep too small in Q1
+(npn13G2) at 4.6 us, the core's known stall. The samples' eval_offset_mv
+spans -2.43 to 2.35 mV, and their mirror error is at most 0.90%.
+
 The sigma at ss_cold is 1.06 mV, so the amp_offset row (at most 1 mV, the
 plan's budget for the amplifier) is missed there by 6%. The output mirror is
 the largest part. A 0.2/40 um mirror gave 0.99 mV at ss_cold but slowed the
@@ -227,6 +236,8 @@ while the loop is still settling from the start-up. With this amplifier VDRV
 steps down by about 8 mV at the start of the recharge that the bench
 measures (792 to 784 mV at tt, 950 to 942 mV at ff_hot) and stays down, so
 recharge_vdrv is -9.54 mV at ss_cold and -8.37 mV at ff_hot, against 1.49 mV
-at ff_hot before. The cause is not settled. At tt the run without the step
-still moves by 5.65 mV across the recharge, as before, so the bench gives no
-figure.
+at ff_hot before. The old 0.5/0.13 um x pull-up gives -7.63 mV, and the
+first amplifier's pair and load with the sources joined give -11.59 mV (mirror
+bench at ff_hot), so the step comes with the pair's full gm. The cause inside
+the loop is not settled. At tt the run without the step still moves by
+5.65 mV across the recharge, as before, so the bench gives no figure.
