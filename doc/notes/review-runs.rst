@@ -109,6 +109,17 @@ integration in late evaluate and the branch currents' recovery from the
 recharge, and the bench's CLK edge is fixed at 550 ns, so this stays on the
 pending list.
 
+A later strobe was tried next, with the comparator clocked on RCK's rise (the
+end of evaluate) instead of CLK's, in a copy of commit 67badce with R1 at 3.42
+units. Its StrongARM decides within the dead time ahead of REC, and its SR
+latch holds the decision until CLK falls. The wakes of ``signoff sim
+signoff/vref.toml wake --at temp=27`` at tt (schematic) then ended on code 26
+with a mirror error of -0.93% at 1.2 V (-0.82% at 1.08 V, -1.00% at 1.32 V),
+against code 31 and +0.26% with the CLK strobe, and the search's last strobe
+saw -0.78%. At ss_cold (-40 C, 1.08 V) the error was 1.20% against 1.55%. The
+end of evaluate in the search configuration is further from normal use than
+the middle is, so we kept the CLK strobe.
+
 R6, offset sensitivity (r6)
 ---------------------------
 
