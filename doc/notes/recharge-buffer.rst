@@ -38,7 +38,9 @@ it and so that the pair's drains sit at one level.
        is parked on xn3 and x floats on the Miller capacitor. The tails' gate
        holds its late-evaluate value while EVL is low.
    * - Degeneration
-     - 0.8 MOhm between the pair's sources in normal use, 4.1 MOhm in search.
+     - 0.8 MOhm between the pair's sources in normal use, 4.1 MOhm in search,
+       when this buffer went in. The sources are now joined in normal use and
+       1 MOhm apart in search (see the note on the amplifier's random offset).
    * - Power-down
      - x goes to VDD and the output device is cut, so that the start-up's pull
        on VDRV (about 0.55 V) leaves x near its working level.
