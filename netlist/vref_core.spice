@@ -19,8 +19,9 @@ xasp AMPP SEARCHB TOP VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 * hold switch, small for low injection into C_hold
 xhn VO HOLD VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhp VO HOLDB VREF VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* C_hold 1.5 pF: R3 (C_hold + 1 pF load) stays under 0.47 us at wcs
-xch VREF VSS cap_cmim w=31.6u l=31.6u
+* C_hold 0.3 pF: the hold window is only the last 300 ns of evaluate, and VREF must follow the
+* core's return after the search within a period, so R3 (C_hold + 1 pF load) is kept near 0.2 us
+xch VREF VSS cap_cmim w=14.1u l=14.1u
 
 * power-down: VO and VREF to ground so a wake starts from an empty C_hold
 xpdo VO ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -41,6 +41,20 @@ XCED1 VSS evl_ramp VSS VSS sg13_lv_nmos w=2u l=1.2u as=0.68p ad=0.68p ps=4.68u p
 XNED2 evl_late evl_ramp VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u       $ minimum, one gate load
 XPED2 evl_late evl_ramp VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ minimum, one gate load
 
+* hold start
+* The hold switch closes about 130 ns after CLK's rise, not on it, because the branch currents
+* are still recovering from the recharge at CLK's rise and C_hold would take that dip as a step.
+* The ramp is reset within a gate delay of CLK's fall, and the delay keeps within 10% over corners.
+XNCK1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u              $ minimum, light input load
+XPCK1 clk_n CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u               $ minimum, light input load
+XPHR1 hold_ramp clk_n VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ starved pull-up, sets the delay
+XNHR1 hold_ramp clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u         $ quick reset of the ramp
+XCHR1 VSS hold_ramp VSS VSS sg13_lv_nmos w=4u l=1.9u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ ramp capacitor, 7.6 um2 of gate
+XNHR2 hold_start_n hold_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ long, little crowbar current on the slow ramp
+XPHR2 hold_start_n hold_ramp VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ long, little crowbar current on the slow ramp
+XNHR3 hold_start hold_start_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the NAND3 pair
+XPHR3 hold_start hold_start_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the NAND3 pair
+
 * late and hold enables
 XNSN search_n SEARCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ minimum, light input load
 XPSN search_n SEARCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ minimum, light input load
@@ -48,10 +62,10 @@ XNLTA late_stack CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=
 XNLTB late_core_n evaluate late_stack VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ series pair, twice the width
 XPLTA late_core_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ matches the NAND2 pull-down
 XPLTB late_core_n evaluate VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND2 pull-down
-XNHDA hold_stack1 CLK VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u         $ series three, three times the width
+XNHDA hold_stack1 hold_start VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u         $ series three, three times the width
 XNHDB hold_stack2 search_n hold_stack1 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
 XNHDC hold_core_n evaluate hold_stack2 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
-XPHDA hold_core_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ matches the NAND3 pull-down
+XPHDA hold_core_n hold_start VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ matches the NAND3 pull-down
 XPHDB hold_core_n search_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND3 pull-down
 XPHDC hold_core_n evaluate VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND3 pull-down
 

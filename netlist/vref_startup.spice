@@ -86,22 +86,29 @@ xqh nq det VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrp rel nq VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrn rel nq VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* VDRV clamp: while det, a few uA of sink pull VDRV down onto a replica of a branch device,
-* so the next recharge hands every gate about its working voltage. The header keeps the idle
+* VDRV clamp: while det, about 2 uA of sink pull VDRV down onto a replica of a branch device,
+* so the next recharge hands every gate about its working voltage. The replica runs at about a
+* third of a branch's current because the plates add k VSG to every gate in evaluate, and with
+* a 0.3/5.5 um sink the gates carried 11 to 17 uA under the clamp. The header keeps the idle
 * diode node off PDS, where it leaked 10 nA into VDRV through the open gate at ff_hot.
 xph pc detb PDS VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpc nc nc pc VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xnc nc det VSS VSS sg13_lv_nmos w=0.3u l=5.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xnc nc det VSS VSS sg13_lv_nmos w=0.3u l=22u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xcn nc det VDRV VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcp nc detb VDRV VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* the amplifier's integrating node onto a replica of its output device (four times its width at
-* about 4 uA, so its current density), so the output stage holds VDRV there once the latch
-* releases instead of starting from x = 0. The 4 uA also outruns the clamp's fall of VDRV,
-* which the Miller capacitor copies onto x.
-xpk nk holdb PDS VDD sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpr nr VSS nk VDD sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xnx nr nr VSS VSS sg13_lv_nmos w=1.2u l=8u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* the amplifier's integrating node onto a replica of its output device, so the output stage
+* holds VDRV there once the latch releases instead of starting from x = 0. The replica (eight
+* times the width) is fed through 50 kOhm, because leg P's own current is resistor-defined too,
+* and that keeps x within about 12 mV of its working level at the corners and at ss, 1.08 V,
+* 85 C. A fixed PMOS source left x up to 70 mV low there, and VDRV then rose at the release
+* and dropped the core to a third of its current. The 12 uA also outrun the clamp's fall of
+* VDRV, which the Miller capacitor copies onto x.
+* two 2/0.5 um headers in series: one 1/0.13 um header leaked 4 nA into the replica at ff_hot
+xpk0 nh holdb PDS VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpk1 nk holdb nh VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpr nk nr VSS rppd w=0.5u l=98u b=0
+xnx nr nr VSS VSS sg13_lv_nmos w=2.4u l=8u as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xxn nr hold X VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xxp nr holdb X VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

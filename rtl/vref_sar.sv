@@ -9,10 +9,13 @@
 
 `timescale 1ns / 1ps
 
+// The settle is nine periods because the core carries 10 to 15% more or less
+// current in search at the temperature ends, and the loop takes about seven
+// periods after the search to bring VREF back within 0.5%.
 module vref_sar #(
     parameter int WAIT_COUNT   = 4,
     parameter int SEARCH_LEAD  = 1,
-    parameter int SETTLE_COUNT = 4
+    parameter int SETTLE_COUNT = 9
 ) (
     input  logic       en,
     input  logic       clk,

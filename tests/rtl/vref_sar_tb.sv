@@ -6,7 +6,7 @@ module vref_sar_tb;
 
     parameter int WAIT_COUNT   = 4;
     parameter int SEARCH_LEAD  = 1;
-    parameter int SETTLE_COUNT = 4;
+    parameter int SETTLE_COUNT = 9;
 
     localparam int LOAD_FALL  = 2;
     localparam int FINAL_FALL = WAIT_COUNT + SEARCH_LEAD + 6;
