@@ -42,9 +42,9 @@ XNED2 evl_late evl_ramp VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p
 XPED2 evl_late evl_ramp VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ minimum, one gate load
 
 * hold start
-* The hold switch closes about 130 ns after CLK's rise, not on it, because the branch currents
+* The hold switch closes about 125 ns after CLK's rise, not on it, because the branch currents
 * are still recovering from the recharge at CLK's rise and C_hold would take that dip as a step.
-* The ramp is reset within a gate delay of CLK's fall, and the delay keeps within 10% over corners.
+* The ramp is reset within a gate delay of CLK's fall, and the delay is 118 to 128 ns over corners.
 XNCK1 clk_n CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u              $ minimum, light input load
 XPCK1 clk_n CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u               $ minimum, light input load
 XPHR1 hold_ramp clk_n VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ starved pull-up, sets the delay
