@@ -70,7 +70,7 @@ Ports
      - 600 mV, source resistance R3 while tracking, for a gate of about 1 pF
    * - READY
      - out
-     - VREF calibrated, four periods after the search
+     - VREF calibrated, nine periods after the search
    * - CODE[5:0]
      - out
      - the code in use, for storage
@@ -79,12 +79,16 @@ Operation
 ---------
 
 When EN rises the macro starts at code 32 in the normal configuration, and the
-hold switch follows its normal pattern so that C_hold charges. After four CLK
+hold switch follows its normal pattern so that C_hold charges. The start-up
+holds VDRV near its working level until the core has started, so the branches
+carry about their working current from the first periods. After four CLK
 periods the logic asserts SEARCH. Branch B then feeds the core string and
 branch O feeds R3, and the comparator compares VO with a tap on the string
 that sits half an LSB above R3, so the search rounds. Six decisions, one a
 period, set the code. SEARCH then falls, branch B returns to VB, and READY
-rises four periods later.
+rises nine periods later. At the temperature ends the core's current in the
+search configuration differs from normal use by 11 to 14%, and the loop needs
+about seven periods to bring it back, which sets READY's wait.
 
 In each period RCK's high phase refreshes every mirror gate from the recharge
 buffer, which copies VDRV, while the input plates sit at VDD. In evaluate the
@@ -93,7 +97,9 @@ so the pair has no systematic offset over the supply range, and its output
 drives the integrating node only late in evaluate, after VA and VB have
 recovered from the recharge dip. The start-up acts only then, and it lets the
 core go once VA has risen to a level that tracks VBE1, taken from a replica
-of Q1.
+of Q1. The hold switch connects VO to C_hold (0.3 pF) from about 125 ns after
+CLK's rise to RCK's rise, once the branch currents have recovered from the
+recharge, so the reconnection leaves no step on VREF.
 
 Results
 -------
