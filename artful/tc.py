@@ -247,7 +247,7 @@ def write_cells(folder, header, netlist):
     if missing:
         print(f"artful.tc: schematics of {', '.join(missing)}, not in {netlist}", file=sys.stderr)
     sources = [ROOT / library["schematic"].format(cell=cell) for cell in missing]
-    sources += [ROOT / "netlist" / "vref_open.spice", ROOT / "netlist" / "vref_analog.spice"]
+    sources += [ROOT / "netlist" / name for name in ("vref_core.spice", "vref_open.spice", "vref_analog.spice")]
     for source in sources:
         lines.append(f"* {source.relative_to(ROOT)}")
         lines += [line for line in source.read_text().splitlines()

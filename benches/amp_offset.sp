@@ -1,4 +1,5 @@
 ARTFUL error amplifier offset, in late evaluate with the core's VA and VB on its inputs
+.include ../netlist/vref_core.spice
 
 .param search=0
 

@@ -1,4 +1,5 @@
 ARTFUL comparator offset by trim search, driven from the core's VO and tap networks
+.include ../netlist/vref_core.spice
 
 * the core in its search configuration, with the mirror branches as current sources
 * supply up in 50 ns from all nodes at zero: the operating point of the core fails when cold

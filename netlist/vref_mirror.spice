@@ -1,10 +1,10 @@
 * ARTFUL clocked split-gate PMOS mirror
-.subckt vref_mirror DA DB DO DT DP VDRV REC RECB EVL EVLB C5 C4 C3 C2 C1 C0 VDD VSS BUS PBIAS
+.subckt vref_mirror DA DB DO DT DP VDRV REC RECB EVL EVLB VDD VSS BUS PBIAS GO
 
 * branch devices, 20/5 um: moderate inversion at 4 uA, VSG 0.50 V, gds/ID 3.9 to 4.5 %/V at VSD 0.3 to 0.6 V
 xma DA ga VDD VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 xmb DB gb VDD VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
-xmo DO go VDD VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
+xmo DO GO VDD VDD sg13_lv_pmos w=20u l=5u as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * amplifier leg, a quarter of a branch
 xmt DT gt VDD VDD sg13_lv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.7u pd=10.7u
 * the output stage's source, 1 uA from the amplifier's own bias: a gate on the mirror's bus
@@ -17,8 +17,8 @@ xra ga REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrap ga RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrb gb REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrbp gb RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xro go REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrop go RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xro GO REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrop GO RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrt gt REC BUS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrtp gt RECB BUS VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -32,8 +32,7 @@ xcsb gb pb cap_cmim w=6.7u l=6.7u
 xcib gb VDD cap_cmim w=6.6u l=6.6u
 * O: fixed part 135 fF. With the array's 19 fF at code 32 that is the switched 152 fF of A
 * and B, plus 1.5 fF that takes out O's own -0.6 % at 27 C
-xcfo go po cap_cmim w=9.42u l=9.42u
-xarr go VDRV RECB EVL C5 C4 C3 C2 C1 C0 VDD VSS vref_array
+xcfo GO po cap_cmim w=9.42u l=9.42u
 * T: a quarter of the capacitance for the same k
 xcft gt pt cap_cmim w=4.8u l=4.8u
 
@@ -55,6 +54,6 @@ xtpt pt EVLB VDRV VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xwd VDRV VSS cparasitic c=40f
 xwa ga VDD cparasitic c=5f
 xwb gb VDD cparasitic c=5f
-xwo go VDD cparasitic c=8f
+xwo GO VDD cparasitic c=8f
 xwt gt VDD cparasitic c=5f
 .ends vref_mirror
