@@ -5,6 +5,7 @@
 #   make rtl     the search logic for ngspice's d_cosim (Icarus vvp)
 #   make signoff every sign-off configuration, whole
 #   make review  the design-review runs at tt, outside CI
+#   make layouts the drawn cells, from the Magic scripts in layout/
 #   make crossings  each block's shortest bench at the crossings of the ranges, outside CI
 
 SIGNOFF ?= signoff
@@ -19,6 +20,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 all: rtl
 
 include mk/logic.mk
+include mk/layout.mk
 
 # The generated netlists are committed; this types them out again from their generator.
 netlists: $(VENV)/ready
@@ -34,7 +36,7 @@ $(VENV)/ready: requirements.txt
 # misses is named in signoff's output and stands in signoff/pending.
 WAKE_OUT := build/wake
 
-wake: rtl $(VENV)/ready
+wake: rtl layouts $(VENV)/ready
 	@$(SIGNOFF) sim signoff/vref.toml wake --corner tt --samples 0 --out $(WAKE_OUT) \
 		| tee $(WAKE_OUT).log; \
 	runs=$$(grep -c '^wake tt' $(WAKE_OUT).log); \
@@ -49,14 +51,14 @@ test: rtl $(VENV)/ready
 	$(MAKE) -s logic-bench
 
 # every configuration in signoff/, whole; the last line of each is its verdict
-signoff: rtl $(VENV)/ready
+signoff: rtl layouts $(VENV)/ready
 	@cat signoff/pending
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 # the design-review runs of runs/review.toml at tt; a failed run stops none of the others
 .PHONY: review
-review: rtl $(VENV)/ready
+review: rtl layouts $(VENV)/ready
 	@status=0; for run in r8 r6; do \
 		$(SIGNOFF) sim runs/review.toml $$run --corner tt --samples 0 || status=1; done; exit $$status
 
@@ -64,7 +66,7 @@ review: rtl $(VENV)/ready
 # five mismatch samples there, and a failed bench stops none of the others
 CROSSINGS := ss_cold_high,ff_hot_low,ff_hot_wcs,ss_cold_bcs
 .PHONY: crossings
-crossings: rtl $(VENV)/ready
+crossings: rtl layouts $(VENV)/ready
 	@status=0; for bench in phase startup mirror array; do \
 		$(SIGNOFF) sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 			--out build/crossings/$$bench || status=1; done; \
