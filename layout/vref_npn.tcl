@@ -4,6 +4,8 @@
 # as it is and written back unchanged.
 gds readonly true
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+# Start from an empty cell: Magic would otherwise load a vref_npn.mag left in the folder.
+file delete -force vref_npn.mag
 load vref_npn
 cellname writeable vref_npn true
 
@@ -141,6 +143,5 @@ puts [format "vref_npn: largest N+ to substrate tie distance %.2f um (LU.b 20 um
 puts [format "vref_npn: smallest space beside the emitter plate %.2f um over a %.2f um run (M2.b 0.21 um)" \
     $pad_space [expr {2 * $pad_half}]]
 
-save vref_npn
 gds write vref_npn.gds
 quit -noprompt
