@@ -7,7 +7,6 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 # Start from an empty cell: Magic would otherwise load a vref_npn.mag left in the folder.
 file delete -force vref_npn.mag
 load vref_npn
-cellname writeable vref_npn true
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -116,9 +115,10 @@ for {set column 0} {$column < $count} {incr column} {
 }
 
 # Metal4 straps across the array, midway between rows: QB between rows 0 and 1 and
-# between rows 4 and 5, VA between rows 2 and 3, all symmetric about the centre
-set strap_left [expr {-0.4}]
-set strap_right [expr {($count - 1) * $pitch_x + 0.4}]
+# between rows 4 and 5, VA between rows 2 and 3, all symmetric about the centre. They run
+# to both sides, so the level above can reach VA and QB from either side in Metal4.
+set strap_left $left
+set strap_right $right
 foreach {net row_pair} {QB 0 VA 2 QB 4} {
     set y [expr {($row_pair + 0.5) * $pitch_y}]
     rect m4 $strap_left [expr {$y - 0.25}] $strap_right [expr {$y + 0.25}]
