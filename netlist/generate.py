@@ -67,8 +67,7 @@ def array():
              f"xci G VDD cap_cmim {IDLE_C}",
              "* m returns to VDD in every recharge, with the plates, so leakage cannot walk it.",
              "* Tied to the gate instead, the array would load the gate bus during the copy",
-             "xrm m RECB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u",
-             "xwm m VDD cparasitic c=5f"]
+             "xrm m RECB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u"]
     for bit in range(6):
         cb = f"C{bit}"
         plate = f"p{bit}"
