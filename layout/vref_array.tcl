@@ -67,7 +67,8 @@ proc plate_driver {x0 bit} {
     set nc [expr {$nbot + 0.15}]
     set pcy [expr {$pbot + 0.15}]
     foreach {name offset} {a 1.0 b 2.4 c 3.8 d 5.2 e 6.6} { set g($name) [expr {$x0 + $offset}] }
-    # contact columns; edge, middle and inner are VSS below and VDD above, middle is sb below
+    # Contact columns. Edge and inner are VSS below and VDD above, middle is sb below and VDD
+    # above, vdrv is VDRV below and VDD above.
     set x(edge) [expr {$x0 + 0.6}]
     set x(sb) [expr {$x0 + 1.7}]
     set x(middle) [expr {$x0 + 2.8}]
@@ -215,10 +216,10 @@ port_label EVL m2 -0.6 1.5
 port_label VDRV m2 -0.6 3.2
 
 # ---------------------------------------------------------------------------------------------
-# Unit array. Bit 5 takes the checkerboard; the other bits take point-symmetric pairs about the
-# centre, handed out from the centre outwards in the order 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4, so
-# every bit above 0 has its centroid on the array's centre. Bit 0 and the one free site share
-# the corner pair: the free site, top right, is where m leaves the top-plate sheet.
+# Unit array. Bit 5 takes the checkerboard, and the other bits take point-symmetric pairs
+# about the centre, handed out from the centre outwards in the order 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4,
+# so every bit above 0 has its centroid on the array's centre. Bit 0 and the one free site share
+# the corner pair. The free site, top right, is where m leaves the top-plate sheet.
 # Rows are listed top row first.
 set placement {
     {5 4 5 4 5 4 5 -}
