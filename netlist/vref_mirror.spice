@@ -50,10 +50,4 @@ xput pt EVL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 xtnt pt EVL VDRV VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xtpt pt EVLB VDRV VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-xwd VDRV VSS cparasitic c=40f
-xwa ga VDD cparasitic c=5f
-xwb gb VDD cparasitic c=5f
-xwo GO VDD cparasitic c=8f
-xwt gt VDD cparasitic c=5f
 .ends vref_mirror
