@@ -15,8 +15,9 @@ vdo do 0 {vdd - 0.5}
 vdt dt 0 {vdd - 0.5}
 vdp dp 0 {vdd - 0.5}
 
-* recharge from 0.1 to 1.1 us, evaluate from 1.12 us, through kit inverters
-vrec rec_n 0 pwl(0 {vdd} 0.1u {vdd} 0.101u 0 1.1u 0 1.101u {vdd})
+* recharge until 1.1 us, so the operating point finds the gates on the bus, and evaluate from
+* 1.12 us, through kit inverters
+vrec rec_n 0 pwl(0 0 1.1u 0 1.101u {vdd})
 xirec rec rec_n vdd 0 sg13g2_inv_1
 xirecb recb rec vdd 0 sg13g2_inv_1
 vevl evl_n 0 pwl(0 {vdd} 1.12u {vdd} 1.121u 0)

@@ -308,6 +308,7 @@ set caps {
     ctail  T plate
 }
 set cap_bottom 16.0
+set cap_gap 4.0
 set x 2.0
 foreach {kind branch bottom} $caps {
     set size [dict get [lrange [dict get $devices $kind] 1 end] w]
@@ -330,7 +331,7 @@ foreach {kind branch bottom} $caps {
     if {$bottom eq "vdd"} {set y $y_vddc} else {set y $y_plate($branch)}
     link $center_x [expr {$cap_bottom - 1.2}] $y via4
 
-    set x [expr {$center_x + $half + 4.0}]
+    set x [expr {$center_x + $half + $cap_gap}]
 }
 
 # Ports
@@ -351,6 +352,16 @@ pin VSS m1 [expr {$nmos_right + 0.3}] [expr {$ptap_bottom + 0.35}]
 pin BUS m3 0.3 $y_bus
 pin PBIAS m3 [expr {$x_leg + 0.5}] [expr {$y_leg + 2.125}]
 pin GO m3 0.3 $y_gate(O)
+
+# Checks by construction
+
+# farthest diffusion from its tie, from the generators' extents: the top of a 5u unit's
+# diffusion (2.405 um above its centre) and the bottom of a 4u NMOS switch's (2.095 um below)
+set pplus [expr {2.405 - $ntap_top}]
+set nplus [expr {$ptap_bottom - ($y_nmos - 2.095)}]
+puts [format "vref_mirror: farthest p+ from the nwell tie %.2f um, n+ from the substrate tie %.2f um" $pplus $nplus]
+puts [format "vref_mirror: Metal5 plates %.2f um apart, Metal3 tracks %.2f um wide at %.2f um spacing" \
+    $cap_gap $track_width [expr {0.8 - $track_width}]]
 
 select top cell
 puts "vref_mirror: bounding box [box values]"
