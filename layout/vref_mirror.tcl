@@ -127,19 +127,22 @@ set y_drain(O) 1.0
 set y_drain(T) 2.0
 
 # the channel: A and B each run between a VDD shield and another gate, since gates that move
-# together take no charge from each other while a static neighbour lowers k
+# together take no charge from each other while a static neighbour lowers k. O runs between
+# two shields, which brings its wiring load near the 3 fF over B that its fixed capacitor
+# assumes, in place of 20 fF under it with gates on both sides.
 set y_vddc 3.5
 set y_gate(A) 4.3
-set y_gate(O) 5.1
-set y_gate(T) 5.9
-set y_gate(B) 6.7
-set y_vdds 7.5
-set y_bus 8.3
-set y_plate(A) 9.1
-set y_plate(B) 9.9
-set y_plate(O) 10.7
-set y_plate(T) 11.5
-set y_vdrv 12.3
+set y_gate(T) 5.1
+set y_gate(B) 5.9
+set y_vdds 6.7
+set y_gate(O) 7.5
+set y_vddo 9.1
+set y_bus 9.9
+set y_plate(A) 10.7
+set y_plate(B) 11.5
+set y_plate(O) 12.3
+set y_plate(T) 13.1
+set y_vdrv 13.9
 
 # gate tracks of the small PMOS, below the nwell tie
 set y_recb -4.8
@@ -147,8 +150,8 @@ set y_evl -5.6
 set y_evlb -6.4
 
 # gate tracks of the NMOS, above them
-set y_rec 18.2
-set y_evln 19.0
+set y_rec 19.0
+set y_evln 19.8
 
 set channel_right 158.0
 
@@ -247,18 +250,19 @@ foreach branch {A B O T} {
     track $y_gate($branch) 0 $channel_right
     track $y_plate($branch) 0 $channel_right
 }
-foreach y [list $y_vddc $y_vdds $y_bus $y_vdrv] {
+foreach y [list $y_vddc $y_vdds $y_vddo $y_bus $y_vdrv] {
     track $y 0 $channel_right
 }
-link 1.0 $y_vdd $y_vdds
+link 1.0 $y_vdd $y_vddo
 via3 1.0 $y_vddc
+via3 1.0 $y_vdds
 
 # NMOS switches
 
 # Recharge switch and the NMOS half of each plate's transmission gate, above the channel
 # and to the right of the PMOS so that no two Metal2 drops share a column.
 set x_nmos [expr {$x_evl_link + 3.0}]
-set y_nmos 15.0
+set y_nmos 15.8
 set index 0
 foreach branch {A B O T} {
     if {$branch eq "T"} {set driver drvnt} else {set driver drvn}
@@ -288,7 +292,7 @@ foreach y [list $y_rec $y_evln] {
 link $x_evl_link $y_evl $y_evln
 
 # substrate tie above the NMOS
-set ptap_bottom 20.0
+set ptap_bottom 20.8
 rect psd [expr {$x_nmos - 1.5}] $ptap_bottom $nmos_right [expr {$ptap_bottom + 0.7}]
 rect psc [expr {$x_nmos - 1.3}] [expr {$ptap_bottom + 0.2}] [expr {$nmos_right - 0.2}] [expr {$ptap_bottom + 0.5}]
 
