@@ -9,8 +9,15 @@ from artful import measure, post, waves
 
 # every gate on the recharge bus; leg P has a fixed bias and no gate of its own there
 GATES = ("a", "b", "o", "t")
+
+
+def gate_column(gate):
+    """O's gate is the mirror's port GO, shared with the array, so it is probed one level up."""
+    return "v(xdut.go)" if gate == "o" else f"v(xdut.xmir.g{gate})"
+
+
 COLUMNS = ["time", "v(rck)", "v(xdut.rec)", "v(lp)", "i(vkick)"] + [
-    f"v(xdut.xmir.g{gate})" for gate in GATES]
+    gate_column(gate) for gate in GATES]
 # instants just inside REC, clear of the switch edges
 EDGE_GUARD = 2e-9
 # VDRV's level before the recharge phase is taken this long before RCK rises, late in evaluate
@@ -69,7 +76,7 @@ def copy_figures(base, kicked, base_name="baseline", kicked_name="kicked"):
 
     fractions = {}
     for gate in GATES:
-        name = f"v(xdut.xmir.g{gate})"
+        name = gate_column(gate)
         start_difference = difference(name, before)
         fractions[gate] = ((difference(name, after) - start_difference)
                            / (step - start_difference))

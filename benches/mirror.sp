@@ -44,7 +44,7 @@ vkick kick lp 0
 cload vref 0 1p
 
 .save v(rck) v(xdut.rec) v(lp) i(vkick)
-.save v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+.save v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)
 
 .control
 * The run with the step is compared with one without it, so the start's own
@@ -52,10 +52,10 @@ cload vref 0 1p
 set wr_singlescale
 set wr_vecnames
 tran 1n 21.2u uic
-wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)
 alterparam kick=50n
 reset
 tran 1n 21.2u uic
-wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.xmir.go) v(xdut.xmir.gt)
+wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)
 .endc
 .end

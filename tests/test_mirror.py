@@ -46,7 +46,7 @@ def write_run(path, seed, step=0.0, fractions=None, current=0.0, vdrv_rec=0.0, b
     for index, gate in enumerate(GATES):
         level = 0.70 + 0.01 * index + 0.02 * np.sin(2 * np.pi * (t + 0.1 * index)) * quiet
         fraction = (fractions or {}).get(gate, 0.0)
-        columns[f"v(xdut.xmir.g{gate})"] = level + fraction * step * inside
+        columns[mirror.gate_column(gate)] = level + fraction * step * inside
     return write(path, columns)
 
 
