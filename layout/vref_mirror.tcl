@@ -42,6 +42,16 @@ proc drop {x y1 y2 {width 0.2}} {
     via2 $x $y2
 }
 
+# VDRV leaves a driver on Metal4 at once: beside the plate's Metal2 drop it would pick up
+# the plates' swing to VDD at every recharge while VDRV floats
+proc rise {x y1 y2} {
+    if {$y2 > $y1} {set step 0.5} else {set step -0.5}
+    via2 $x $y1
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y1 + $step) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y1 + $step) + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {min($y1, $y1 + $step) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y1 + $step) + 0.15}]
+    link $x [expr {$y1 + $step}] $y2
+}
+
 # vertical Metal4 from y1 to a via on the track at y2, and on a track at y1 too unless it
 # starts on a Via4
 proc link {x y1 y2 {from track}} {
@@ -142,7 +152,8 @@ set y_plate(A) 10.7
 set y_plate(B) 11.5
 set y_plate(O) 12.3
 set y_plate(T) 13.1
-set y_vdrv 13.9
+set y_vddp 13.9
+set y_vdrv 14.7
 
 # gate tracks of the small PMOS, below the nwell tie
 set y_recb -4.8
@@ -150,8 +161,8 @@ set y_evl -5.6
 set y_evlb -6.4
 
 # gate tracks of the NMOS, above them
-set y_rec 19.0
-set y_evln 19.8
+set y_rec 20.6
+set y_evln 21.4
 
 set channel_right 158.0
 
@@ -226,7 +237,7 @@ foreach branch {A B O T} {
     set x [expr {$x + 2.0}]
     place $driver $x 0
     drop [expr {$x - 0.255}] 0 $y_plate($branch)
-    drop [expr {$x + 0.255}] 0 $y_vdrv
+    rise [expr {$x + 0.255}] 0 $y_vdrv
     if {$branch eq "T"} {gate_via $x -0.375 -0.85}
     drop $x $pad $y_evlb
 
@@ -250,19 +261,20 @@ foreach branch {A B O T} {
     track $y_gate($branch) 0 $channel_right
     track $y_plate($branch) 0 $channel_right
 }
-foreach y [list $y_vddc $y_vdds $y_vddo $y_bus $y_vdrv] {
+foreach y [list $y_vddc $y_vdds $y_vddo $y_vddp $y_bus $y_vdrv] {
     track $y 0 $channel_right
 }
-link 1.0 $y_vdd $y_vddo
+link 1.0 $y_vdd $y_vddp
 via3 1.0 $y_vddc
 via3 1.0 $y_vdds
+via3 1.0 $y_vddo
 
 # NMOS switches
 
 # Recharge switch and the NMOS half of each plate's transmission gate, above the channel
 # and to the right of the PMOS so that no two Metal2 drops share a column.
 set x_nmos [expr {$x_evl_link + 3.0}]
-set y_nmos 15.8
+set y_nmos 17.4
 set index 0
 foreach branch {A B O T} {
     if {$branch eq "T"} {set driver drvnt} else {set driver drvn}
@@ -275,7 +287,7 @@ foreach branch {A B O T} {
     set x [expr {$x + 2.0}]
     place $driver $x $y_nmos
     drop [expr {$x - 0.255}] $y_nmos $y_plate($branch)
-    drop [expr {$x + 0.255}] $y_nmos $y_vdrv
+    rise [expr {$x + 0.255}] $y_nmos $y_vdrv
     if {$branch eq "T"} {
         set pad [gate_via $x [expr {$y_nmos + 0.375}] [expr {$y_nmos + 0.85}]]
     } else {
@@ -292,7 +304,7 @@ foreach y [list $y_rec $y_evln] {
 link $x_evl_link $y_evl $y_evln
 
 # substrate tie above the NMOS
-set ptap_bottom 20.8
+set ptap_bottom 22.4
 rect psd [expr {$x_nmos - 1.5}] $ptap_bottom $nmos_right [expr {$ptap_bottom + 0.7}]
 rect psc [expr {$x_nmos - 1.3}] [expr {$ptap_bottom + 0.2}] [expr {$nmos_right - 0.2}] [expr {$ptap_bottom + 0.5}]
 
@@ -311,7 +323,7 @@ set caps {
     cout   O plate
     ctail  T plate
 }
-set cap_bottom 16.0
+set cap_bottom 17.0
 set cap_gap 4.0
 set x 2.0
 foreach {kind branch bottom} $caps {
