@@ -200,3 +200,57 @@ Curves
    stopped in the core's npn13G2, so the bench gave no figure.
 
 The plots are written by ``doc/plots.py`` from the run folders of that run.
+
+Layout
+------
+
+The split-gate mirror (vref_mirror) is the first drawn cell. The Magic script
+``layout/vref_mirror.tcl`` places the kit's generated devices and wires them,
+and the cell measures 158.6 by 34.2 um.
+
+.. figure:: img/vref_mirror.png
+
+   vref_mirror: the branch units along the bottom with P and the small PMOS
+   switches to their right, the Metal3 channel above them, the gate
+   capacitors on the left and the NMOS switches on the right.
+
+Branches A, B and O are four 5u/5u units each and T is one, in a single row
+in the order D A B O O B A T A B O O B A D. Every branch has its centroid on
+T, and a dummy tied to VDD closes each end. LVS merges the units back into the
+schematic's 20u devices. Metal3 tracks over the row carry VDD and the four
+drains, and P stands beside the row. A channel of Metal3 tracks above the row
+carries the four gates, BUS, the four plates and VDRV, and every terminal
+drops to its track on Metal2. The recharge switches and plate drivers are
+grouped by the gate they serve, the PMOS in the nwell beside the units and the
+NMOS above the channel. The gate capacitors sit in a row above the channel,
+with the top plate on the gate as in the schematic.
+
+The order of the gate tracks matters. A gate's wiring capacitance to a static
+net lowers its k, while capacitance to another gate does not, because all the
+gates move together in evaluate. A and B each run between a VDD shield and a
+gate, so they see the same load. O runs between two VDD shields, one of them
+farther off, which brings its load near the 3 fF above B's that its fixed
+capacitor assumes. VDRV runs behind a VDD shield of its own and leaves each
+plate driver on Metal4, because it floats in the recharge while the plates
+swing to VDD. With the tracks of A and T exchanged, so that A loses its
+shield and carries about 15 fF less, A's current rises by 0.77% against B's
+at tt (a planted fault that the match row catches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - DRC (kit KLayout deck) and LVS
+     - clean, 33 devices and 15 ports match
+   * - Extracted wiring capacitance
+     - 428.2 fF
+   * - Wiring load of gates A, B, O and T to static nets
+     - 48.0, 47.9, 50.1 and 13.5 fF
+   * - Wiring load of gates A, B, O and T to the plates
+     - 2.8, 3.0, 1.9 and 1.5 fF
+   * - Branch A against B with equal gates and drains after a recharge, limit +-0.35%
+     - -0.127% at tt, -0.194% at ss_cold, -0.091% at ff_hot
+
+The figures are from ``signoff run signoff/vref_mirror.toml`` on the layout of
+commit a903cbb, and the gate loads are summed from its extracted netlist.

@@ -1,9 +1,4 @@
-# Split-gate PMOS mirror of the ARTFUL reference, drawn from the kit's Magic generators
-
-# Rows, bottom to top: the 5u/5u units in common centroid with P at their right end and the
-# small PMOS switches beside them, one channel of Metal3 tracks, then the capacitors on the
-# left and the NMOS switches on the right. Metal2 runs vertical and Metal3 horizontal, Metal4
-# links tracks of one net between the regions. All units are in um.
+# Split-gate PMOS mirror of the ARTFUL reference, drawn from the kit's Magic generators (um)
 
 drc off
 snap internal
@@ -30,6 +25,9 @@ proc via4 {x y} {
     rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+
+# Metal2 runs vertical and Metal3 horizontal. Metal4 joins tracks of one net across the
+# channel and brings the capacitor plates down.
 
 # vertical Metal2 from y1 to a via on the track at y2
 proc drop {x y1 y2 {width 0.2}} {
@@ -138,8 +136,9 @@ set y_drain(T) 2.0
 
 # the channel: A and B each run between a VDD shield and another gate, since gates that move
 # together take no charge from each other while a static neighbour lowers k. O runs between
-# two shields, which brings its wiring load near the 3 fF over B that its fixed capacitor
-# assumes, in place of 20 fF under it with gates on both sides.
+# two shields, the upper one 1.24 um off, which brings its wiring load near the 3 fF over B
+# that its fixed capacitor assumes (with gates on both sides it was 20 fF under). VDRV has a
+# shield of its own against the plates.
 set y_vddc 3.5
 set y_gate(A) 4.3
 set y_gate(T) 5.1
@@ -209,7 +208,7 @@ foreach branch {A B O T} {
     track $y_drain($branch) 0 $row_right
 }
 
-# Row 1: small PMOS
+# Small PMOS beside the units
 
 # Per gate: recharge switch (drain to the gate, source to BUS), plate pull-up and the
 # PMOS half of the plate's transmission gate.
