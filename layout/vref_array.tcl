@@ -130,8 +130,9 @@ proc plate_driver {x0 bit} {
     via1_at $x(s) 2.2
     m1_line $x(vdrv) $nc 3.35
     via1_at $x(vdrv) 3.2
-    m1_line $x(vdrv_p) 3.05 $pcy
-    via1_at $x(vdrv_p) 3.2
+    rect m2 [expr {$x(vdrv) - 0.1}] 3.05 [expr {$x(vdrv) + 0.1}] 5.1
+    m1_line $x(vdrv_p) $pcy 5.15
+    via1_at $x(vdrv_p) 5.0
     m1_line $x(plate_n) $nc 3.83
     rect m1 [expr {$x(plate_n) - 0.11}] 3.6 [expr {$x(plate_p) + 0.08}] 3.9
     m1_line $x(plate_p) 3.67 $pcy
@@ -208,12 +209,14 @@ rect nwell -0.8 3.69 [expr {$row_end + 0.2}] 6.09
 port_label VSS m1 -0.3 0.2
 port_label VDD m1 -0.3 5.7
 
-# EVL and VDRV across the drivers on M2
+# EVL and VDRV across the drivers on M2. VDRV runs above the PMOS row, clear of sb and s: a set
+# bit's sb falls rail to rail as evaluate starts, and where it ran beside VDRV the kick made the
+# step at the major carry depend on how many bits are set.
 set bus_end [expr {6 * $driver_pitch + 0.1}]
 rect m2 -0.8 1.4 $bus_end 1.6
-rect m2 -0.8 3.1 $bus_end 3.3
+rect m2 -0.8 4.9 $bus_end 5.1
 port_label EVL m2 -0.6 1.5
-port_label VDRV m2 -0.6 3.2
+port_label VDRV m2 -0.6 5.0
 
 # ---------------------------------------------------------------------------------------------
 # Unit array. Bit 5 takes the checkerboard, and the other bits take point-symmetric pairs
