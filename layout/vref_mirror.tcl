@@ -40,14 +40,14 @@ proc drop {x y1 y2 {width 0.2}} {
     via2 $x $y2
 }
 
-# VDRV leaves a driver on Metal4 at once: beside the plate's Metal2 drop it would pick up
-# the plates' swing to VDD at every recharge while VDRV floats
-proc rise {x y1 y2} {
+# VDRV leaves a driver on Metal4 at once, half a pitch aside: beside the plate's Metal2 drop
+# it would pick up the plates' swing to VDD at every recharge while VDRV floats
+proc rise {x y1 y2 jog} {
     if {$y2 > $y1} {set step 0.5} else {set step -0.5}
     via2 $x $y1
     rect m2 [expr {$x - 0.1}] [expr {min($y1, $y1 + $step) - 0.15}] [expr {$x + 0.1}] [expr {max($y1, $y1 + $step) + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {min($y1, $y1 + $step) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y1 + $step) + 0.15}]
-    link $x [expr {$y1 + $step}] $y2
+    rect m3 [expr {min($x, $x + $jog) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x, $x + $jog) + 0.15}] [expr {$y1 + 0.15}]
+    link [expr {$x + $jog}] $y1 $y2
 }
 
 # vertical Metal4 from y1 to a via on the track at y2, and on a track at y1 too unless it
@@ -152,7 +152,7 @@ set y_plate(B) 11.5
 set y_plate(O) 12.3
 set y_plate(T) 13.1
 set y_vddp 13.9
-set y_vdrv 14.7
+set y_vdrv 15.5
 
 # gate tracks of the small PMOS, below the nwell tie
 set y_recb -4.8
@@ -160,10 +160,8 @@ set y_evl -5.6
 set y_evlb -6.4
 
 # gate tracks of the NMOS, above them
-set y_rec 20.6
-set y_evln 21.4
-
-set channel_right 158.0
+set y_rec 21.4
+set y_evln 22.2
 
 # Row 1: branch units
 
@@ -213,16 +211,17 @@ foreach branch {A B O T} {
 # Per gate: recharge switch (drain to the gate, source to BUS), plate pull-up and the
 # PMOS half of the plate's transmission gate.
 set x_small [expr {$x_leg + 7.5}]
+set small_pitch 3.0
 set index 0
 foreach branch {A B O T} {
     if {$branch eq "T"} {set driver drvpt} else {set driver drvp}
-    set x [expr {$x_small + 2.0 * $index}]
+    set x [expr {$x_small + $small_pitch * $index}]
     place swp $x 0
     drop [expr {$x - 0.255}] 0 $y_gate($branch)
     drop [expr {$x + 0.255}] 0 $y_bus
     drop $x -2.125 $y_recb
 
-    set x [expr {$x + 2.0}]
+    set x [expr {$x + $small_pitch}]
     place $driver $x 0
     drop [expr {$x - 0.255}] 0 $y_plate($branch)
     drop [expr {$x + 0.255}] 0 $y_vddc
@@ -233,17 +232,19 @@ foreach branch {A B O T} {
     }
     drop $x $pad $y_evl
 
-    set x [expr {$x + 2.0}]
+    set x [expr {$x + $small_pitch}]
     place $driver $x 0
     drop [expr {$x - 0.255}] 0 $y_plate($branch)
-    rise [expr {$x + 0.255}] 0 $y_vdrv
+    rise [expr {$x + 0.255}] 0 $y_vdrv [expr {$small_pitch / 2.0 - 0.255}]
     if {$branch eq "T"} {gate_via $x -0.375 -0.85}
     drop $x $pad $y_evlb
 
     incr index 3
 }
-set small_right [expr {$x_small + 2.0 * ($index - 1) + 1.0}]
+set small_right [expr {$x_small + $small_pitch * ($index - 1) + 1.0}]
 set x_evl_link [expr {$small_right + 1.5}]
+set x_nmos [expr {$x_evl_link + 3.0}]
+set channel_right [expr {$x_nmos + $small_pitch * 7 + 1.5}]
 foreach y [list $y_recb $y_evl $y_evlb] {
     track $y [expr {$x_small - 1.0}] [expr {$x_evl_link + 0.5}]
 }
@@ -272,21 +273,20 @@ via3 1.0 $y_vddo
 
 # Recharge switch and the NMOS half of each plate's transmission gate, above the channel
 # and to the right of the PMOS so that no two Metal2 drops share a column.
-set x_nmos [expr {$x_evl_link + 3.0}]
-set y_nmos 17.4
+set y_nmos 18.2
 set index 0
 foreach branch {A B O T} {
     if {$branch eq "T"} {set driver drvnt} else {set driver drvn}
-    set x [expr {$x_nmos + 2.0 * $index}]
+    set x [expr {$x_nmos + $small_pitch * $index}]
     place swn $x $y_nmos
     drop [expr {$x - 0.255}] $y_nmos $y_gate($branch)
     drop [expr {$x + 0.255}] $y_nmos $y_bus
     drop $x [expr {$y_nmos + 2.125}] $y_rec
 
-    set x [expr {$x + 2.0}]
+    set x [expr {$x + $small_pitch}]
     place $driver $x $y_nmos
     drop [expr {$x - 0.255}] $y_nmos $y_plate($branch)
-    rise [expr {$x + 0.255}] $y_nmos $y_vdrv
+    rise [expr {$x + 0.255}] $y_nmos $y_vdrv [expr {$small_pitch / 2.0 - 0.255}]
     if {$branch eq "T"} {
         set pad [gate_via $x [expr {$y_nmos + 0.375}] [expr {$y_nmos + 0.85}]]
     } else {
@@ -296,14 +296,14 @@ foreach branch {A B O T} {
 
     incr index 2
 }
-set nmos_right [expr {$x_nmos + 2.0 * ($index - 1) + 1.0}]
+set nmos_right [expr {$x_nmos + $small_pitch * ($index - 1) + 1.0}]
 foreach y [list $y_rec $y_evln] {
     track $y [expr {$x_evl_link - 0.5}] $nmos_right
 }
 link $x_evl_link $y_evl $y_evln
 
 # substrate tie above the NMOS
-set ptap_bottom 22.4
+set ptap_bottom 23.2
 rect psd [expr {$x_nmos - 1.5}] $ptap_bottom $nmos_right [expr {$ptap_bottom + 0.7}]
 rect psc [expr {$x_nmos - 1.3}] [expr {$ptap_bottom + 0.2}] [expr {$nmos_right - 0.2}] [expr {$ptap_bottom + 0.5}]
 
@@ -322,7 +322,7 @@ set caps {
     cout   O plate
     ctail  T plate
 }
-set cap_bottom 17.0
+set cap_bottom 17.8
 set cap_gap 4.0
 set x 2.0
 foreach {kind branch bottom} $caps {
