@@ -206,7 +206,7 @@ Layout
 
 The split-gate mirror (vref_mirror) is the first drawn cell. The Magic script
 ``layout/vref_mirror.tcl`` places the kit's generated devices and wires them,
-and the cell measures 158.6 by 34.2 um.
+and the cell measures 171.6 by 35.0 um.
 
 .. figure:: img/vref_mirror.png
 
@@ -233,7 +233,7 @@ farther off, which brings its load near the 3 fF above B's that its fixed
 capacitor assumes. VDRV runs behind a VDD shield of its own and leaves each
 plate driver on Metal4, because it floats in the recharge while the plates
 swing to VDD. With the tracks of A and T exchanged, so that A loses its
-shield and carries about 15 fF less, A's current rises by 0.77% against B's
+shield and carries about 16 fF less, A's current rises by 0.87% against B's
 at tt (a planted fault that the match row catches).
 
 .. list-table::
@@ -244,13 +244,13 @@ at tt (a planted fault that the match row catches).
    * - DRC (kit KLayout deck) and LVS
      - clean, 33 devices and 15 ports match
    * - Extracted wiring capacitance
-     - 428.2 fF
+     - 444.9 fF
    * - Wiring load of gates A, B, O and T to static nets
-     - 48.0, 47.9, 50.1 and 13.5 fF
+     - 49.7, 49.6, 52.1 and 13.8 fF
    * - Wiring load of gates A, B, O and T to the plates
-     - 2.8, 3.0, 1.9 and 1.5 fF
+     - 2.8, 3.0, 1.8 and 1.4 fF
    * - Branch A against B with equal gates and drains after a recharge, limit +-0.35%
-     - -0.127% at tt, -0.194% at ss_cold, -0.091% at ff_hot
+     - -0.098% at tt, -0.149% at ss_cold, -0.071% at ff_hot
 
 The figures are from ``signoff run signoff/vref_mirror.toml`` on the layout of
-commit a903cbb, and the gate loads are summed from its extracted netlist.
+commit 1c607e4, and the gate loads are summed from its extracted netlist.
