@@ -254,3 +254,41 @@ at tt (a planted fault that the match row catches).
 
 The figures are from ``signoff run signoff/vref_mirror.toml`` on the layout of
 commit 1c607e4, and the gate loads are summed from its extracted netlist.
+
+With the drawn mirror in place of its schematic, and every other block still
+a schematic, the mirror and wake benches stay close to the schematic's figures.
+The schematic column below is the same bench on the mirror's schematic without
+its former estimated wire loads. The runs are ``signoff sim signoff/vref.toml
+mirror`` and ``wake`` at tt on commit 1c607e4 (``--samples 0``, the wake at
+27 C and 1.2 V only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn mirror
+     - Schematic
+   * - Smallest recharge copy (copy_min)
+     - 0.921
+     - 0.926
+   * - VDRV change across a recharge (mV)
+     - -0.42
+     - -0.79
+   * - VREF after the wake (mV)
+     - 601.15
+     - 602.27
+   * - Code found by the search
+     - 30
+     - 29
+   * - Mirror error after the search (%)
+     - 0.39
+     - 0.13
+   * - Settling time (us)
+     - 14.7
+     - 14.7
+
+At ss_cold the drawn mirror gives a copy of 0.904 and a VDRV change of
++0.39 mV. At RCK's rise the edges of the plates and of EVL still kick VDRV by
++11 and -7 mV at tt within the dead time before REC, through a few fF of
+wiring and device capacitance. During the recharge VDRV stays within 1.7 mV of
+its level, and it ends 0.2 mV below it.
