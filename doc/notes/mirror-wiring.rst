@@ -4,13 +4,14 @@ Wiring loads of the drawn mirror
 Failure
 -------
 
-The first drawn mirror (vref_mirror) passed DRC and LVS but moved two figures.
-Branch A carried 0.54% less current than branch B at tt with equal gates and
-drains, against 0 on the schematic (``signoff sim signoff/vref_mirror.toml
-match --corner tt``). In the mirror bench at tt VDRV rose by 63 mV at RCK's rise
-and was still 53 mV off when REC rose, so the bench read the loop as unsettled
-and gave no figure (``signoff sim signoff/vref.toml mirror --corner tt``).
-Both runs used the extracted layout.
+The first drawn mirror (vref_mirror, commit f606916) passed DRC and LVS but
+moved two figures. Branch A carried 0.54% less current than branch B at tt
+with equal gates and drains, against 0 on the schematic (``signoff sim
+signoff/vref_mirror.toml match --corner tt``). In the mirror bench at tt, on
+commit ea6597b with the same VDRV wiring, VDRV rose by 63 mV at RCK's rise and
+was still 53 mV above its final level when REC rose, so the bench read the
+loop as unsettled and gave no figure (``signoff sim signoff/vref.toml mirror
+--corner tt``). Both runs used the extracted layout.
 
 Cause
 -----
