@@ -59,23 +59,30 @@ the same run.
 Effect of the wiring on the reference
 -------------------------------------
 
-Extraction gives 40.8 fF from QB to VSS, 6.2 fF from VA to VSS and 0.7 fF
+Extraction gives 41.6 fF from QB to VSS, 6.6 fF from VA to VSS and 0.7 fF
 between them, about 1.3 fF per unit. With them the box temperature coefficient
-at tt rises from 27.3 to 35.9 ppm/C, mostly because VREF at -40 C falls by
-1.3 mV (``signoff sim signoff/vref.toml tc --corner tt --samples 0``, extracted
-against ``--schematic``):
+at tt rises from 27.3 to 36.0 ppm/C, mostly because VREF at -40 C falls by
+1.4 mV (``signoff sim signoff/vref.toml tc --corner tt --samples 0``, extracted
+against ``--schematic``, VREF in mV):
 
 =========  ======  ======  ======  ======  ======  =======
 netlist    -40 C   -10 C   27 C    55 C    85 C    ppm/C
 =========  ======  ======  ======  ======  ======  =======
 schematic  604.06  603.19  603.04  603.85  605.10  27.3
-extracted  602.73  602.30  602.62  603.69  605.01  35.9
+extracted  602.70  602.30  602.60  603.67  605.02  36.0
 =========  ======  ======  ======  ======  ======  =======
 
 The extraction drops the schematic's ``selft=0``, so the units run with
 self-heating. That is not the cause: the schematic with self-heating gives
-27.97 ppm/C and the schematic with the three capacitors added gives 36.45 ppm/C
-(both in a scratch copy of this commit with only ``netlist/vref_npn.spice``
-changed). The wake at tt with the drawn pair gives VREF 602.65 mV, a settle
-time of 14.70 us and code 30 (``signoff sim signoff/vref.toml wake --corner
-tt --samples 0``).
+27.97 ppm/C and the schematic with the three capacitors of an earlier
+extraction (40.8, 6.2 and 0.7 fF) gives 36.45 ppm/C, both in a scratch copy
+with only ``netlist/vref_npn.spice`` changed.
+
+The other benches tried with the drawn pair at tt stay close to the schematic.
+The wake gives VREF 602.65 mV, a settle time of 14.70 us and code 30, and its
+four temperature and supply ends give 599.11 to 607.45 mV (``signoff sim
+signoff/vref.toml wake --corner tt --samples 0``). The startup bench's slowest
+case is the supply ramp at 5.99 us (``signoff sim signoff/vref.toml startup
+--corner tt --samples 0``). That run passed signoff's 30 minutes during its
+sixth case on a shared machine, so the sixth case (-40 C, -3 mV) was run
+alone from the same deck and gave 3.94 us.
