@@ -78,11 +78,12 @@ self-heating. That is not the cause: the schematic with self-heating gives
 extraction (40.8, 6.2 and 0.7 fF) gives 36.45 ppm/C, both in a scratch copy
 with only ``netlist/vref_npn.spice`` changed.
 
-With the drawn pair at tt, the wake gives VREF 602.65 mV, a settle time of 14.70 us and code 30, and its
-four temperature and supply ends give 599.11 to 607.45 mV (``signoff sim
-signoff/vref.toml wake --corner tt --samples 0``). The startup bench's slowest
-case is the supply ramp at 5.99 us (``signoff sim signoff/vref.toml startup
---corner tt --samples 0``, on the extraction of 40.8, 6.2 and 0.7 fF, before
-the Metal4 straps were run to the cell's sides). That run passed signoff's 30 minutes during its
-sixth case on a shared machine, so the sixth case (-40 C, -3 mV) was run
-alone from the same deck and gave 3.94 us.
+With the drawn pair at tt, the wake gives VREF 602.65 mV, a settle time of
+14.70 us and code 30, and its four temperature and supply ends give 599.11 to
+607.45 mV (``signoff sim signoff/vref.toml wake --corner tt --samples 0``).
+The startup bench's slowest case is the supply ramp at 5.99 us (``signoff sim
+signoff/vref.toml startup --corner tt --samples 0``, on the extraction of
+40.8, 6.2 and 0.7 fF, before the Metal4 straps were run to the cell's sides).
+That run passed signoff's 30 minutes during its sixth case on a shared
+machine, so the sixth case (-40 C, -3 mV) was run alone from the same deck and
+gave 3.94 us.
