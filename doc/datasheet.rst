@@ -252,8 +252,8 @@ at tt (a planted fault that the match row catches).
    * - Branch A against B with equal gates and drains after a recharge, limit +-0.35%
      - -0.098% at tt, -0.149% at ss_cold, -0.071% at ff_hot
 
-The figures are from ``signoff run signoff/vref_mirror.toml`` on the layout of
-commit 1c607e4, and the gate loads are summed from its extracted netlist.
+The figures are from ``signoff run signoff/vref_mirror.toml`` on the extracted
+layout of commit 1c607e4, and the gate loads are summed from its netlist.
 
 With the drawn mirror in place of its schematic, and every other block still
 a schematic, the mirror and wake benches stay close to the schematic's figures.
