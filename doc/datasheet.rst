@@ -287,7 +287,7 @@ mirror`` and ``wake`` at tt on commit 1c607e4 (``--samples 0``, the wake at
      - 14.7
      - 14.7
 
-At ss_cold the drawn mirror gives a copy of 0.904 and a VDRV change of
+The same bench at ss_cold gives a copy of 0.904 and a VDRV change of
 +0.39 mV, and at ff_hot 0.911 and -1.18 mV, which misses the 1 mV limit. At
 RCK's rise the edges of the plates and of EVL still kick VDRV by
 +11 and -7 mV at tt within the dead time before REC, through a few fF of
