@@ -252,8 +252,8 @@ at tt (a planted fault that the match row catches).
    * - Branch A against B with equal gates and drains after a recharge, limit +-0.35%
      - -0.098% at tt, -0.149% at ss_cold, -0.071% at ff_hot
 
-The figures are from ``signoff run signoff/vref_mirror.toml`` on the layout of
-commit 1c607e4, and the gate loads are summed from its extracted netlist.
+The figures are from ``signoff run signoff/vref_mirror.toml`` on the extracted
+layout of commit 1c607e4, and the gate loads are summed from its netlist.
 
 With the drawn mirror in place of its schematic, and every other block still
 a schematic, the mirror and wake benches stay close to the schematic's figures.
@@ -287,8 +287,9 @@ mirror`` and ``wake`` at tt on commit 1c607e4 (``--samples 0``, the wake at
      - 14.7
      - 14.7
 
-At ss_cold the drawn mirror gives a copy of 0.904 and a VDRV change of
-+0.39 mV. At RCK's rise the edges of the plates and of EVL still kick VDRV by
+The same bench at ss_cold gives a copy of 0.904 and a VDRV change of
++0.39 mV, and at ff_hot 0.911 and -1.18 mV, which misses the 1 mV limit. At
+RCK's rise the edges of the plates and of EVL still kick VDRV by
 +11 and -7 mV at tt within the dead time before REC, through a few fF of
 wiring and device capacitance. During the recharge VDRV stays within 1.7 mV of
 its level, and it ends 0.2 mV below it.
