@@ -292,4 +292,6 @@ The same bench at ss_cold gives a copy of 0.904 and a VDRV change of
 RCK's rise the edges of the plates and of EVL still kick VDRV by
 +11 and -7 mV at tt within the dead time before REC, through a few fF of
 wiring and device capacitance. During the recharge VDRV stays within 1.7 mV of
-its level, and it ends 0.2 mV below it.
+its level, and it ends 0.2 mV below it. The array bench at tt on the same
+commit gives an LSB of 0.226% and mirror errors of -7.25% and +7.32% at codes
+0 and 63.
