@@ -204,9 +204,80 @@ The plots are written by ``doc/plots.py`` from the run folders of that run.
 Layout
 ------
 
-The split-gate mirror (vref_mirror) is the first drawn cell. The Magic script
-``layout/vref_mirror.tcl`` places the kit's generated devices and wires them,
-and the cell measures 171.6 by 35.0 um.
+Three cells are drawn: the diode pair (vref_npn), the output branch's
+capacitor array (vref_array) and the split-gate mirror (vref_mirror). Each is
+a short Magic script under ``layout/`` that places the kit's devices and wires
+them, and ``make layouts`` builds their GDS in ``build/gds/``. Every other
+cell is still simulated from its schematic. Each drawn cell has a
+configuration of its own in ``signoff/`` that runs DRC (the kit's KLayout
+deck), LVS and extraction, one row on the cell alone and its planted layout
+faults. Every row of the macro's configuration simulates the three extracted
+netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Devices matched
+     - Wiring (fF)
+     - Row on the cell alone
+   * - vref_npn
+     - 35.70 x 38.16
+     - 36 npn13G2
+     - 48.9
+     - VBE ratio of Q1 against Q2, 0.995 to 1.005
+   * - vref_array
+     - 47.3 x 45.8
+     - 120
+     - 250.2
+     - step from code 31 to 32 against the mean step, within 0.25 LSB
+   * - vref_mirror
+     - 171.6 x 35.0
+     - 33 (units merged)
+     - 444.9
+     - branch A against B, within 0.35%
+
+The sizes, device counts and wiring capacitances are from ``signoff run
+signoff/CELL.toml`` on each cell's extracted layout.
+
+Diode pair
+~~~~~~~~~~
+
+.. figure:: img/vref_npn.png
+   :width: 320
+
+   vref_npn: Q1's four units in the centre of the 6 x 6 array, Q2's 32 around.
+
+The 36 kit npn13G2 cells sit at a pitch of 5.8 by 6.21 um, where the
+substrate rings of neighbours fall on each other, so every N+ area lies within
+2.82 um of a tie. Each unit is wired the same way, Q1 and Q2 see the same
+metal, and the collector and base of each column reach a Metal3 line that is
+cut only where Q1 has its own segment. The extracted wiring (about 42 fF on QB)
+moves the box TC at tt from 27 to 36 ppm/C, as the design note on the diode
+pair layout records.
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+.. figure:: img/vref_array.png
+   :width: 320
+
+   vref_array: the 8 x 8 unit core in its dummy ring, the bridge and idle
+   capacitors to the right and the plate drivers below.
+
+The 63 unit capacitors (1.6 um, drawn layer by layer because Magic's
+generator stops at 2 um) fill an 8 x 8 core at a pitch of 3.6 um. Bit 5 takes
+a checkerboard and bits 1 to 4 take point-symmetric pairs, so every bit's
+centroid is the array's centre, and bit 0 and the free site share a corner
+pair. A ring of 36 dummies with both plates on VDD surrounds the core. The
+VDRV bus runs above the drivers' PMOS row, away from the tracks that fall at
+the start of evaluate: next to them it picked up 0.87 fF, and the kick it
+took with each set bit shrank the step at the major carry from 0.237% to
+0.197%.
+
+Split-gate mirror
+~~~~~~~~~~~~~~~~~
 
 .. figure:: img/vref_mirror.png
 

@@ -1,5 +1,6 @@
 # Drawn cells: each layout/CELL.tcl is a Magic batch script that draws CELL and writes
 # CELL.gds into the folder it runs in. GDS is built here and never committed.
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPTS := $(wildcard layout/vref_*.tcl)
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))

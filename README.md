@@ -105,21 +105,26 @@ and `make crossings` each block's shortest bench at the crossings of
 and runs `make test` and `make signoff`.
 
 The project needs the sign-off command `signoff`, installed on the machine,
-with ngspice, Icarus Verilog, Yosys and the OpenROAD flow scripts, and the
-IHP SG13G2 kit under `$PDK_ROOT`. The last line of a sign-off run is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+with ngspice, Icarus Verilog, Magic, Yosys and the OpenROAD flow scripts, and
+the IHP SG13G2 kit under `$PDK_ROOT`. `make layouts` draws the cells with
+Magic into `build/gds/`, and `make layout-images` renders them to
+`doc/img/` with KLayout's Python module (`$PYTHON_EXE`).
+
+The last line of a sign-off run is its verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every
 failure is on the pending list, `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one leaf cell a file, the analog tops `vref_open` and `vref_analog`, and `generate.py`, which types out the regular netlists |
+| `netlist/` | one leaf cell a file, the composing levels `vref_core`, `vref_open` and `vref_analog`, which the library does not list, and `generate.py`, which types out the regular netlists |
+| `layout/` | the Magic scripts that draw `vref_npn`, `vref_array` and `vref_mirror`, and `render.py`, which renders a drawn cell to PNG |
 | `rtl/` | `vref_sar.sv`, the search logic |
 | `benches/` | ngspice decks of the sign-off benches |
 | `artful/` | measurement code that the benches call |
-| `tests/` | pytest tests of the measurement code, logic benches, and test inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `runs/` | the design-review runs outside CI |
+| `tests/` | pytest tests of the measurement code, logic benches, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the macro's sign-off configuration, one configuration for each drawn cell, the specification's limits and the pending list |
+| `runs/` | the design-review runs and the crossings, outside CI |
 | `flow/` | the OpenROAD flow script of the search logic |
 | `doc/` | datasheet, design review, design notes and the plots' generator |
