@@ -10,8 +10,12 @@ reading of the plan as revised after them. The rows up to the second reading
 give the first circuit's figures, from ``signoff sim signoff/vref.toml BENCH
 --corner CORNER`` on the schematic or from the design-review runs of
 ``runs/review.toml`` (``make review``). The rows from R9 on give the figures
-of the repaired circuit from the CI run of commit 50bf2d6 (``signoff run
-signoff/vref.toml``, schematic), unless a row names another run.
+of the repaired circuit with vref_npn, vref_array and vref_mirror drawn and
+extracted, from the sign-off run of commit 2ec92cd on 2026-12-26 (``signoff
+run signoff/vref.toml``), unless a row names another run. That run was
+stopped after its wake, comparator, tc, line, phase, logic and flow benches
+to leave the machine to CI, so the mirror, loop, array, start-up, clock-rate,
+strobe and amplifier figures come from the runs each row names.
 
 .. list-table::
    :header-rows: 1
@@ -139,20 +143,21 @@ signoff/vref.toml``, schematic), unless a row names another run.
        drives the gate bus, and 4 um recharge switches.
      - mirror bench (recharge_copy, at least 0.9) and wake bench at three
        corners
-     - copy_min 0.915 at ff_hot. At tt and ss_cold the mirror bench's
-       baseline still moves by 6.3 and 13.9 mV across the recharge, so it
-       gives no figure (pending). wake_time 15.7, 19.7 and 17.7 us at tt,
-       ss_cold and ff_hot, met.
+     - copy_min 0.921, 0.904 and 0.911 at tt, ss_cold and ff_hot with the drawn
+       mirror (mirror bench, commit 3d12eae), met. wake_time 14.7, 15.7 and 13.7
+       us, met. At three of the four crossings the copy is 0.879 to 0.898
+       (crossings note, pending).
    * - R10, R16
      - The pair's drains sit 0.2 V apart, -9.7 mV of input offset that
        drifts with temperature and supply.
      - blocks tc and vref at ff_hot
      - Both drains on a PMOS diode (symmetric load), mirrored to x.
      - hold_offset at three corners, tc and line
-     - hold_offset 0.31, -1.39 and 0.27 mV (ss_cold pending). VREF
-       610.5, 615.5 and 618.8 mV, met, with R3 raised to 14 units. The
-       40-sample VREF spread grew to 549.8 to 715.3 mV over the 34 samples that ran (sigma 37.0 mV, pending), from the load's
-       mirrors and the pair's degeneration.
+     - hold_offset -0.35, -0.49 and +0.35 mV at tt, ss_cold and ff_hot, met;
+       at 85 C the input difference is -1.18 mV at tt and -3.26 mV at ss_cold,
+       where no row holds it. VREF 603.5, 603.3 and 600.1 mV, met. Over the 38 of
+       40 samples that ran, VREF is 580.6 to 625.9 mV; samples 10 and 28 stop in
+       the extracted npn pair (pending).
    * - R11
      - One LSB is 0.7% while the raw error's sigma is 0.35%, and the
        comparator's sigma is 0.39% of e.
@@ -161,9 +166,12 @@ signoff/vref.toml``, schematic), unless a row names another run.
        with a 16/2 pair, 8/2 latch and 1/1 tail, and a tap trim of 1.13% of
        R3.
      - array bench (lsb, range rows), comp bench, 40 samples of the wake
-     - LSB 0.235% at tt, codes 0 and 63 at -7.11% and +7.65% (no figure at ss_cold and ff_hot, where ngspice stops in the npn, pending). Comparator sigma 1.00, 0.99 and 1.10 mV, mean -0.63, -0.51 and -0.53 mV at tt, ss_cold and ff_hot. mirror_error worst
-       1.05% over the 34 of 40 samples that ran (raw 1.52%); the other 6 stop in
-       the npn (pending).
+     - LSB 0.237% at tt with the drawn array (array bench, commit d1d39c0) and
+       0.226% with the drawn mirror (commit 1c607e4), codes 0 and 63 at -7.30% and
+       +7.50%. Comparator sigma 1.15, 1.07 and 1.33 mV and mean -0.51, -0.29 and
+       -0.49 mV at tt, ss_cold and ff_hot, within the 3 mV limit but above the
+       1 mV aim. mirror_error worst 0.95% over the 38 of 40 samples that ran (raw
+       0.84%); the other 2 stop in the extracted npn pair (pending).
    * - R12, R17
      - At ss, 1.08 V and 85 C the core never starts, and without the
        amplifier's offset a fixed release level holds the core down when
@@ -173,9 +181,12 @@ signoff/vref.toml``, schematic), unless a row names another run.
        latched, and only in late evaluate.
      - startup bench with +3 and -3 mV of delvto at -40 C; vref_ends row
        (VREF at -40 and 85 C, 1.08 and 1.32 V, every corner)
-     - start_us 7.39 us at tt, 10.39 us at ss_cold (pending), and no figure
-       at ff_hot, where ngspice stops in Q2 near zero current. The -40 C
-       cases start in 5.9 and 6.9 us at tt. vref_ends 579.6 to 622.3 mV where measured; ff_hot at 85 C and 1.08 V stops in Q2, and ss_cold at 85 C and 1.08 V has not settled (pending).
+     - No figure in the run: at each corner the start-up bench's six transients
+       had not finished after signoff's 30 minutes (pending). With only the npn
+       pair extracted, the bench gives 5.99 us for its slowest case at tt, and
+       3.94 us for the -40 C case with -3 mV of delvto (runs of commit a600763,
+       design note on the diode pair layout). vref_ends was not reached before
+       the run stopped.
    * - R13
      - The wake bench took a moving value as final, the loop bench missed
        the slow mode, and the line deck never used {vdd}.
@@ -185,16 +196,20 @@ signoff/vref.toml``, schematic), unless a row names another run.
        {vdd}; the phase bench as the dead_time row.
      - the benches, with pytest cases of an unsettled record and a
        two-mode record
-     - The tests pass. At ss_cold and 85 C the 30 us wake now gives no
-       steady-state figure (VREF moves 0.057% between its last periods).
-       dead_time 10.0 to 11.6 ns, met.
+     - The tests pass. Every wake of the run settles within its 0.05% (VREF
+       drift of the last periods at most 0.002%), and at ss_cold and 85 C it now
+       gives figures (settle 15.7 us). dead_time 10.0 to 11.6 ns at the three
+       corners and 7.6 to 12.4 ns at the crossings, met. The line deck gives 7.24
+       mV at tt (stretch row); at ff_hot its 1.08 V run has not settled.
    * - R14
      - VDRV sinks during REC because leg P's gate is on the recharged bus.
      - blocks the specification with a buffer
      - Leg P takes a fixed bias of the amplifier's own, and x floats on the
        Miller capacitor outside late evaluate.
      - mirror bench (recharge_vdrv, within 1 mV)
-     - 1.49 mV at ff_hot (pending), no figure at tt and ss_cold.
+     - recharge_vdrv -0.42, +0.39 and -1.18 mV at tt, ss_cold and ff_hot with
+       the drawn mirror (mirror bench, commit 3d12eae); ff_hot misses the 1 mV
+       limit (pending), as the schematic did (1.49 mV).
    * - R15
      - A buffer biased from the mirror is weak in REC and dead at zero
        current.
@@ -202,8 +217,7 @@ signoff/vref.toml``, schematic), unless a row names another run.
      - The buffer's 1 uA reference runs through 0.9 MOhm from VDD, on in
        late evaluate and while EVL is low.
      - mirror bench at ss_cold, startup bench from zero current
-     - See R9 and R12. At tt the buffer and its reference average about
-       1.5 uA, and the supply current is 16.97 uA.
+     - See R9 and R12. The supply current at tt is 16.45 uA.
    * - R18
      - The loop's formula used the wrong integration time and aimed at
        m = 0 at 27 C.

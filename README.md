@@ -39,56 +39,47 @@ and each design failure met so far has a short note in `doc/notes/`.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/vref.toml` on 2026-12-25
-(commit b606484, verdict SIGNOFF OPEN), every one simulated on the schematic
-with estimated wire loads; no block is drawn yet. The circuit now has the
-recharge buffer, the offset-free amplifier, the bridged array, the 1 mV
-comparator and the start-up that tracks VBE1. A row that a corner's bench
-could not measure names the reason in `signoff/pending`, which also lists each
-unmet row. "npn stop" marks a run that ngspice ended with a timestep too small
-in the core's npn13G2 (see the design note on that stall).
+Figures from `signoff run signoff/vref.toml` on commit 2ec92cd on
+2026-12-26, with vref_npn, vref_array and vref_mirror extracted from their
+layouts and every other block from its schematic. The run was stopped after
+its wake, comparator, tc, line, phase, logic and flow benches, to leave the
+machine to CI, so its rows are the ones below; the rows of the other benches
+(loop, array, mirror, start-up, clock rate, strobe, amplifier offset and the
+VREF ends) are given in CI's output and, with the runs that made them, in the
+datasheet and the design review. "npn stop" marks a run that ngspice ended
+with a timestep too small in the extracted npn13G2 pair. Every unmet row is
+on the pending list, `signoff/pending`, with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, mirror error after the search (%) | at most 2 | 0.06 (schematic) | | | met |
-| function, every corner (%) | at most 2 | 0.06 (schematic) | 1.42 (schematic) | 0.05 (schematic) | met |
-| vref (mV) | 560 to 640 | 610.5 (schematic) | 615.5 (schematic) | 618.8 (schematic) | met |
-| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 549.8 to 715.3 over 34 samples, 6 npn stops (schematic) | | | pending |
-| tc, code held (ppm/C) | at most 80 | 130.6 (schematic) | 182.5 (schematic) | npn stop | pending |
-| mirror_error, worst of 40 samples (%) | at most 2 | 1.05 over 34 samples, 6 npn stops (schematic) | | | pending |
-| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 1.52 over 34 samples (schematic) | | | printed |
-| comp_offset, sigma of 40 samples (mV) | at most 3 | 1.00 (schematic) | 0.99 (schematic) | 1.10 (schematic) | met |
-| ripple at 85 C (mV) | at most 3 | 3.70 (schematic) | not settled at 30 us | 1.52 (schematic) | pending |
-| wake_time (us) | at most 20 | 15.7 (schematic) | 19.7 (schematic) | 17.7 (schematic) | met |
-| supply_current (uA) | at most 20 | 16.97 (schematic) | | | met |
-| line_regulation (mV) | stretch, 2 | not settled | not settled, npn stop | not settled | pending |
-| tc_typical (ppm/C) | stretch, 40 | 130.6 (schematic) | | | unmet stretch |
-| loop_stability, phase margin (deg) | at least 45 | 57.7 (schematic) | 57.8 (schematic) | 58.4 (schematic) | met |
-| startup (us) | at most 10 | 7.39 (schematic) | 10.39 (schematic) | npn stop | pending |
-| model_agreement (mV) | at most 3 | no model yet | | | pending |
-| logic_bench, failures | 0 | 0 (Icarus) | | | met |
-| logic_reset, unknown outputs | 0 | 0 (Icarus) | | | met |
-| flow_violations | 0 | 0 (routed) | | | met |
-| flow_setup_slack (ns) | at least 0 | 18.985 (routed) | | | met |
-| flow_hold_slack (ns) | at least 0 | 0.251 (routed) | | | met |
-| comp_offset_mean, project row (mV) | -1 to 1 | -0.63 (schematic) | -0.51 (schematic) | -0.53 (schematic) | met |
-| ready_error, project row (%) | at most 0.5 | 2.40 (schematic) | 8.79 (schematic) | 4.07 (schematic) | pending |
-| hold_offset, project row (mV) | -0.5 to 0.5 | 0.31 (schematic) | -1.39 (schematic) | 0.27 (schematic) | pending |
-| startup_charge, project row (fC) | at most 1 | 0.005 (schematic) | 0.00002 (schematic) | 0.42 (schematic) | met |
-| dead_time, project row (ns) | at least 5 | 10.08 (schematic) | 11.60 (schematic) | 9.98 (schematic) | met |
-| lsb, project row (%) | 0.1 to 0.25 | 0.235 (schematic) | | | met |
-| range_low and range_high, codes 0 and 63 (%) | -3 and +3 | -7.11, +7.65 (schematic) | npn stop | npn stop | pending |
-| recharge_copy, project row | at least 0.9 | not settled | not settled | 0.915 (schematic) | pending |
-| recharge_vdrv, project row (mV) | -1 to 1 | not settled | not settled | 1.49 (schematic) | pending |
-| vref_ends, -40 and 85 C, 1.08 and 1.32 V (mV) | 560 to 640 | 580.8 to 620.7 (schematic) | 610.3 to 622.3, one not settled | 579.6 to 618.8, one npn stop | pending |
-| clock_rate, 0.5 MHz against 1 MHz (mV) | -1 to 1 | -3.48 (schematic) | | | pending |
-| strobe_recovery, project row (mV) | at most 0.6 | 2.92 (schematic) | | | pending |
+| function_tt, mirror error after the search (%) | at most 2 | 0.39 |  |  | met |
+| function, every corner (%) | at most 2 | 0.39 | 0.06 | 0.41 | met |
+| vref (mV) | 560 to 640 | 603.5 | 603.3 | 600.1 | met |
+| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 580.6 to 625.9 over 38 samples, 2 npn stops |  |  | pending |
+| tc, code held (ppm/C) | at most 80 | npn stop | 166.6 | 58.1 | pending |
+| mirror_error, worst of 40 samples (%) | at most 2 | 0.95 over 38 samples, 2 npn stops |  |  | pending |
+| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.84 over 38 samples |  |  | printed |
+| comp_offset, sigma of 40 samples (mV) | at most 3 | 1.15 | 1.07 | 1.33 | met |
+| ripple at 85 C (mV) | at most 3 | 2.87 | 3.66 | 1.11 | pending |
+| wake_time (us) | at most 20 | 14.7 | 15.7 | 13.7 | met |
+| supply_current (uA) | at most 20 | 16.45 |  |  | met |
+| line_regulation (mV) | stretch, 2 | 7.24 | npn stop | not settled | unmet stretch |
+| tc_typical (ppm/C) | stretch, 40 | npn stop |  |  | unmet stretch |
+| logic_bench, failures | 0 | 0 (Icarus) |  |  | met |
+| logic_reset, unknown outputs | 0 | 0 (Icarus) |  |  | met |
+| flow_violations | 0 | 0 (routed) |  |  | met |
+| flow_setup_slack (ns) | at least 0 | 18.778 (routed) |  |  | met |
+| flow_hold_slack (ns) | at least 0 | 0.227 (routed) |  |  | met |
+| comp_offset_mean, project row (mV) | -1 to 1 | -0.51 | -0.29 | -0.49 | met |
+| ready_error, project row (%) | at most 0.5 | 0.001 | 0.016 | 0.0001 | met |
+| hold_offset, project row (mV) | -0.5 to 0.5 | -0.35 | -0.49 | 0.35 | met |
+| startup_charge, project row (fC) | at most 1 | 0.007 | 0.001 | 0.61 | met |
+| dead_time, project row (ns) | at least 5 | 10.1 | 11.6 | 10.0 | met |
 
-One wake run at tt took about 160 s of CPU on one thread while CI used the
-other cores (16 min 15 s of user time for the six runs that `signoff sim
-signoff/vref.toml wake --corner tt --samples 0 -j 1` makes), against 73 s for
-the first circuit's shorter run on an idle machine, and the whole of CI took
-50 min 24 s on 8 cores (the run of commit b606484).
+Each drawn cell passes its own configuration (`signoff run
+signoff/vref_npn.toml`, `vref_array.toml` and `vref_mirror.toml`: DRC, LVS,
+extraction, its row and its planted layout faults), SIGNOFF PASS on commit
+2ec92cd.
 
 ## Use
 
