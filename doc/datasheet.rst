@@ -108,7 +108,7 @@ The figures below are from the sign-off run of commit 2ec92cd on 2026-12-26
 (``signoff run signoff/vref.toml``), with vref_npn, vref_array and
 vref_mirror extracted from their layouts and every other block from its
 schematic. That run was stopped after its wake, comparator, tc, line, phase,
-logic and flow benches, so the figures of the other benches name their own
+logic, flow and loop benches, so the figures of the other benches name their own
 run. The macro meets its main function, the VREF window, the wake time and
 the supply current at every corner. The TC at ss_cold and the ripple at ss_cold
 and 85 C are not met yet, and several runs stop in the extracted npn pair
@@ -184,6 +184,11 @@ their reasons are on the pending list, ``signoff/pending``.
      - 7.24
      - no figure
      - not settled
+   * - Loop phase margin, slowest mode (deg)
+     - at least 45
+     - 54.1
+     - 49.2
+     - 56.5
    * - Dead time between the phases (ns)
      - at least 5
      - 10.1

@@ -13,9 +13,9 @@ give the first circuit's figures, from ``signoff sim signoff/vref.toml BENCH
 of the repaired circuit with vref_npn, vref_array and vref_mirror drawn and
 extracted, from the sign-off run of commit 2ec92cd on 2026-12-26 (``signoff
 run signoff/vref.toml``), unless a row names another run. That run was
-stopped after its wake, comparator, tc, line, phase, logic and flow benches
-to leave the machine to CI, so the mirror, loop, array, start-up, clock-rate,
-strobe and amplifier figures come from the runs each row names.
+stopped after its wake, comparator, tc, line, phase, logic, flow and loop
+benches to leave the machine to CI, so the mirror, array, start-up,
+clock-rate, strobe and amplifier figures come from the runs each row names.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +225,18 @@ strobe and amplifier figures come from the runs each row names.
      - Degeneration of 0.8 MOhm between the pair's sources in normal use,
        4.1 MOhm in search.
      - loop bench, slowest mode, three corners
-     - m_normal 0.026, 0.583 and 0.475, m_search -0.068, -0.067 and -0.048
-       at tt, ss_cold and ff_hot; pm 57.7, 57.8 and 58.4 deg, met. m_normal
-       at ss_cold is above the plan's 0.5.
+     - m_normal -0.007, -0.004 and -0.027, m_search -0.174, -0.307 and -0.105
+       at tt, ss_cold and ff_hot; pm 54.1, 49.2 and 56.5 deg, met (loop bench of
+       the run, which finished before it was stopped). The slowest mode is near
+       zero in normal use rather than at the plan's +0.15, and m_search at
+       ss_cold is the largest.
    * - R2, R5 again
      - VREF moves 5.58 mV between 1 and 0.5 MHz, and VO - tap moves 3.40 mV
        after the strobe.
      - costs vref, function and mirror_error
      - Both are rows at tt now (clock_rate, strobe_recovery).
      - clock_rate and strobe benches
-     - clock_rate -3.48 mV and strobe_recovery 2.92 mV (code 0; 1.76 mV at code 32), both pending.
+     - Not run with the drawn cells before the run was stopped. On the
+       schematic (CI run of commit b606484) clock_rate gave -3.48 mV and
+       strobe_recovery 2.92 mV at code 0 (1.76 mV at code 32), both pending.
 

@@ -76,3 +76,18 @@ Status
 Mended for the runs tried. Convergence at an edge near zero current depends on
 the options in ways no single option set covers, so a stop that remains in CI is
 named in signoff/pending with its row, and trtol=1 on that bench is the next step.
+
+With the pair drawn
+-------------------
+
+The stops came back once vref_npn was drawn. signoff's extraction writes each
+unit as ``npn13g2 nx=1`` and drops the schematic's ``selft=0``, so the kit's
+default (self-heating on) applies to all 36 units again. In the sign-off run
+of commit 2ec92cd two of the 40 tt samples (10 and 28, at 4.6 and 15.0 us),
+the tc run at tt held at -40 C and the line run at ss_cold stop with a
+timestep too small in unit x35, the same failure as before. The fix that
+keeps the drawn cell is a netlist of the project's own for vref_npn,
+signoff's extraction with ``selft=0`` on each unit, named by the cell's
+``extracted`` key (it must match the schematic and keep Magic's
+capacitance). It has not been tried yet, and the rows that the stops leave
+without a figure are on the pending list.

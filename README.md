@@ -42,9 +42,9 @@ and each design failure met so far has a short note in `doc/notes/`.
 Figures from `signoff run signoff/vref.toml` on commit 2ec92cd on
 2026-12-26, with vref_npn, vref_array and vref_mirror extracted from their
 layouts and every other block from its schematic. The run was stopped after
-its wake, comparator, tc, line, phase, logic and flow benches, to leave the
-machine to CI, so its rows are the ones below; the rows of the other benches
-(loop, array, mirror, start-up, clock rate, strobe, amplifier offset and the
+its wake, comparator, tc, line, phase, logic, flow and loop benches, to leave
+the machine to CI, so its rows are the ones below; the rows of the other
+benches (array, mirror, start-up, clock rate, strobe, amplifier offset and the
 VREF ends) are given in CI's output and, with the runs that made them, in the
 datasheet and the design review. "npn stop" marks a run that ngspice ended
 with a timestep too small in the extracted npn13G2 pair. Every unmet row is
