@@ -54,6 +54,8 @@ cload vref 0 1p
 * so it converges over tens of periods. The post step takes no figure from a code whose last
 * two periods still disagree.
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 foreach code 31 32 0 63
   alterparam code=$code

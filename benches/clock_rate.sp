@@ -46,6 +46,8 @@ cload vref 0 1p
 set xtrtol=7
 tran 5n 152u uic
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 wrdata clock_rate.dat v(rck) v(en) v(clk) v(search) v(ready) v(vref) i(vb) i(vo) i(vdd) i(vpd) v(la) v(xdut.xcore.vb)
 

@@ -49,6 +49,8 @@ cload vref 0 1p
 * the slowest mode of the loop (a ring of about 14 periods in the first circuit) only
 * shows over that many.
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 
 * normal

@@ -50,6 +50,8 @@ cload vref 0 1p
 * The run with the step is compared with one without it, so the start's own
 * settling cancels.
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 tran 1n 21.2u uic
 wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)

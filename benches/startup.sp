@@ -50,6 +50,8 @@ cload vref 0 1p
 * The loop rings at about 70 kHz after a start, so each case runs long enough for its
 * last five periods to show the final current.
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 
 * EN rises in the middle of a recharge

@@ -43,6 +43,8 @@ cload vref 0 1p
 
 .control
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 let worst = 0
 let settled = 1

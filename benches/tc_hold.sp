@@ -42,6 +42,8 @@ option temp=${temperature}
 * no uic: the operating point holds every node at its saved value
 tran 5n ${stop}
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 wrdata ${name}.dat v(rck) v(vref)
 wrnodev ${name}.ic

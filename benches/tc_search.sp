@@ -33,6 +33,8 @@ set xtrtol=7
 * The run must end 0.3 us into an RCK period, where the held-code runs pick up its state.
 tran 5n ${stop} uic
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 wrdata ${name}.dat v(rck) v(search) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 wrnodev ${name}.ic

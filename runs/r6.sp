@@ -31,6 +31,8 @@ cload vref 0 1p
 
 .control
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 
 * last full RCK period, and one 4 us earlier to show how far the shift has settled; each

@@ -45,6 +45,8 @@ cload vref 0 1p
 .control
 tran 5n 67.1u uic
 set wr_singlescale
+* fifteen digits: two time points of one edge can share their first eleven
+set numdgt=15
 set wr_vecnames
 wrdata r8.dat v(rck) i(vo) i(vb)
 

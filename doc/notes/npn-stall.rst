@@ -86,8 +86,25 @@ default (self-heating on) applies to all 36 units again. In the sign-off run
 of commit 2ec92cd two of the 40 tt samples (10 and 28, at 4.6 and 15.0 us),
 the tc run at tt held at -40 C and the line run at ss_cold stop with a
 timestep too small in unit x35, the same failure as before. The fix that
-keeps the drawn cell is a netlist of the project's own for vref_npn,
-signoff's extraction with ``selft=0`` on each unit, named by the cell's
-``extracted`` key (it must match the schematic and keep Magic's
-capacitance). It has not been tried yet, and the rows that the stops leave
-without a figure are on the pending list.
+keeps the drawn cell is a netlist of the project's own for vref_npn:
+``make layouts`` runs ``signoff extract layout/extract.toml vref_npn`` and
+writes ``build/own/vref_npn.spice``, signoff's extraction with ``selft=0``
+added to each of the 36 units (it fails unless every unit has it), and the
+cell's ``extracted`` key in the macro's configuration names that file. The
+drawn cell's own configuration still extracts the layout itself, so its
+planted open collector is still caught by the dvbe row. Self-heating at the
+pair's few uA would warm a unit by about 0.01 K, which the schematic leaves
+out as well.
+
+Runs with that netlist (``signoff sim signoff/vref.toml BENCH --corner tt
+--samples 0``, the other drawn cells extracted by signoff):
+
+* tc at tt, which stopped at -40 C before, runs all five temperatures:
+  601.24, 600.78, 600.98, 601.92 and 603.23 mV from -40 to 85 C with code
+  28, 32.6 ppm/C (tc row met, and the 40 ppm/C stretch row as well).
+* The six wakes at tt (27 C, 85 C and the four ends of temperature and
+  supply) all run to their end and settle. The 85 C run first ended in a
+  parse error, not a stop: ngspice wrote two time points of one edge that
+  share their first eleven digits, and the wake measurement refuses time
+  that does not increase. Every bench now writes its data with fifteen
+  digits (``set numdgt=15``), and the same run gives ripple 2.89 mV.
