@@ -108,3 +108,10 @@ Runs with that netlist (``signoff sim signoff/vref.toml BENCH --corner tt
   share their first eleven digits, and the wake measurement refuses time
   that does not increase. Every bench now writes its data with fifteen
   digits (``set numdgt=15``), and the same run gives ripple 2.89 mV.
+* The start-up bench, which signoff stopped after 30 minutes at each corner
+  in the sign-off run of commit 2ec92cd, now runs its six transients in 24,
+  23 and 23 minutes at tt, ss_cold and ff_hot (one thread each, two other
+  jobs on the machine) and gives start_us 5.99, 8.94 and 5.94 us, with
+  3.94, 7.94 and 5.94 us for the -40 C case with +3 mV of delvto and 3.94,
+  8.94 and 5.94 us with -3 mV. Its bench now allows 60 minutes, because CI
+  runs it beside the other benches.
