@@ -59,7 +59,9 @@ XPHR3 hold_start hold_start_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0
 * In search LATE ends once a second ramp, started on CLK's rise, crosses its threshold. The ramp
 * is fastest at ff and -40 C, where the search loop has the most gain and rang with m near -1 at
 * 1.08 V, and it runs past RCK's rise at the slow and hot corners, where LATE keeps its full
-* length. It is held at ground outside search, so it draws nothing in normal use.
+* length. It is held at ground outside search, so it draws nothing in normal use. A smaller
+* ramp that cut LATE about 380 ns after CLK's rise at ff, 85 C, 1.32 V stalled ngspice in
+* npn13G2 there.
 XPCT1 cut_feed search_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ minimum, off outside search
 XPCT2 cut_ramp clk_n cut_feed VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u        $ starved pull-up, same as the hold ramp's
 XNCT1 cut_ramp clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u             $ quick reset of the ramp
