@@ -9,14 +9,29 @@ xgn2 gmid CMPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xip strobe strobeb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin strobe strobeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* tail strobe, two slow gates after the input switches open, so the pair draws no channel
+* charge through a switch that is still on
+xdp1 strobed strobe VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdn1 strobed strobe VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdp2 tailon strobed VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn2 tailon strobed VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* input switches, open from the strobe to the reset. The pair's gates hold the inputs on their
+* own capacitance, and the kickback (about 120 mV at VO) stays off VO and the tap, which
+* recover through R3 only and would otherwise still be moving at the end of evaluate
+xsp1 INP strobe gp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn1 INP strobeb gp VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsp2 INN strobe gn VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsn2 INN strobeb gn VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * tail, 1/1: the pair integrates near weak inversion, where its gain over the latch's
 * threshold is high, so a fifth of the latch's mismatch reaches the input instead of a third.
-* A weaker tail leaves the channel charge (the kickback) still flowing late in evaluate
-xt tail strobe VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A weaker tail leaves the channel charge still flowing late in evaluate
+xt tail tailon VSS VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* input pair, 16/2: 0.7 mV of delvto sigma a device. More area would mean more kickback
-xi1 p INP tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xi2 q INN tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* input pair, 16/2: 0.7 mV of delvto sigma a device
+xi1 p gp tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xi2 q gn tail VSS sg13_lv_nmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * cross-coupled latch; INP above INN pulls xa low. The NMOS pair, 8/2, gives about 0.25 mV
 * of input offset sigma, the PMOS pair under 0.05 mV

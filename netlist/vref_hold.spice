@@ -27,10 +27,9 @@ xpdr VREF ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * comparator leads see the same wire load
 xwvo VOL VSS cparasitic c=10f
 xwtp TAPL VSS cparasitic c=10f
-* equal 0.5 pF at both comparator inputs: they absorb the strobe kickback (about 0.2 V on 10 fF)
-* before it reaches the unequal VO and tap networks; 10.8 kOhm x 0.5 pF = 5 ns, settled long before the strobe
-xcvo VOL VSS cap_cmim w=17.5u l=17.5u
-xctp TAPL VSS cap_cmim w=17.5u l=17.5u
+* 0.2 pF on VO stands for the amplifier's input on TOP in search, so that VO and the tap
+* recover from the recharge dip at one rate
+xcvo VO VSS cap_cmim w=11.2u l=11.2u
 xwvb VB VSS cparasitic c=10f
 xwtop TOP VSS cparasitic c=10f
 xwvr VREF VSS cparasitic c=20f
