@@ -9,8 +9,8 @@ xgn2 gmid CMPEN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xip strobe strobeb VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin strobe strobeb VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* tail strobe, two slow gates after the input switches open, so the pair draws no channel
-* charge through a switch that is still on
+* tail strobe, two gates of 0.5 um length after the input switches open, so the pair draws no
+* channel charge through a switch that is still on
 xdp1 strobed strobe VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdn1 strobed strobe VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdp2 tailon strobed VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -18,7 +18,8 @@ xdn2 tailon strobed VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68
 
 * input switches, open from the strobe to the reset. The pair's gates hold the inputs on their
 * own capacitance, and the kickback (about 120 mV at VO) stays off VO and the tap, which
-* recover through R3 only and would otherwise still be moving at the end of evaluate
+* recover through R3 only and would otherwise still be moving at the end of evaluate.
+* Minimum length and 0.5 um width keep their charge injection small
 xsp1 INP strobe gp VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsn1 INP strobeb gp VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsp2 INN strobe gn VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -120,6 +120,15 @@ saw -0.78%. At ss_cold (-40 C, 1.08 V) the error was 1.20% against 1.55%. The
 end of evaluate in the search configuration is further from normal use than
 the middle is, so we kept the CLK strobe.
 
+The third change keeps the kickback off the core instead. The StrongARM reads
+VO and the tap through switches that open on the strobe, the 0.5 pF lead
+capacitors are gone, and a 0.2 pF capacitor on VO matches the amplifier's
+input on TOP. With the drawn cells the strobe bench at tt then gives 1.06,
+-0.33 and -2.57 mV at codes 0, 32 and 63, against 5.62, 4.45 and 1.13 mV
+before. What remains at codes 0 and 63 follows the branch currents, which still
+rise by 1.2 to 2% after the strobe (design note on the comparator inputs and
+their recovery).
+
 R6, offset sensitivity (r6)
 ---------------------------
 
