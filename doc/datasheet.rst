@@ -101,6 +101,15 @@ of Q1. The hold switch connects VO to C_hold (0.3 pF) from about 125 ns after
 CLK's rise to RCK's rise, once the branch currents have recovered from the
 recharge, so the reconnection leaves no step on VREF.
 
+The comparator reads VO and the tap through small switches that open at the
+strobe, so the StrongARM's kickback stays off both nodes, which recover only
+through about 160 kOhm. A 0.2 pF capacitor on VO matches the amplifier's load
+on the core string's top, so both inputs recover from the recharge at one
+rate. In search, the amplifier's late window ends on a starved ramp as well as
+on RCK's rise. The ramp is fastest at ff and -40 C, where it cuts the window to
+about 330 ns and keeps the search loop, whose gain is highest there, from
+ringing. At the other corners it runs past RCK's rise.
+
 Results
 -------
 

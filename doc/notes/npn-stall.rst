@@ -115,3 +115,12 @@ Runs with that netlist (``signoff sim signoff/vref.toml BENCH --corner tt
   3.94, 7.94 and 5.94 us for the -40 C case with +3 mV of delvto and 3.94,
   8.94 and 5.94 us with -3 mV. Its bench now allows 60 minutes, because CI
   runs it beside the other benches.
+
+The own netlist does not remove every stop. In a CI run of commit 4d8f995
+(with a faster output stage that is not in the circuit now, stopped before its
+end), three of the 40 mismatch samples at tt (7, 25 and 32) stopped with a
+timestep too small in Q2's unit x32 at 7.56, 15.0 and 19.0 us, and the line
+bench at ss_cold stopped at 0.61 us in unit x0, all with ``selft=0`` on every
+unit. As before, the stops fall just after a switching edge. The mismatch rows
+stay on the pending list while any sample stops, and trtol=1 on the wake
+bench, at 1.6 to 2.5 times its time points, is the next thing to try.

@@ -1,0 +1,269 @@
+Output stage recovery after the plate charge
+=============================================
+
+Failure
+-------
+
+With the npn pair, the array and the mirror extracted (commit 1842f64), the
+amplifier's input difference while C_hold tracks (the hold_offset figure) was
+within 0.5 mV at each corner's own point but grew at 85 C, most at slow
+process and low supply. VREF moves by about 5 mV per mV of it, so the tc row
+and the ripple row were missed at ss_cold. The figures below come from
+``signoff sim signoff/vref.toml wake --corner C --samples 0`` (runs at the
+corner, at 85 C and at the supply ends) and ``signoff sim signoff/vref.toml tc
+--corner C --samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - eval_offset_mv
+     - ripple_mv
+   * - tt, 27 C, 1.2 V
+     - -0.34
+     - 2.61
+   * - tt, 85 C, 1.2 V
+     - -1.17
+     - 2.89
+   * - ss, 85 C, 1.08 V
+     - -3.27
+     - 3.66
+   * - ss, 85 C, 1.32 V
+     - -1.48
+     - 4.82
+   * - ss_cold (-40 C, 1.08 V)
+     - -0.49
+     - 2.54
+   * - ff_hot (85 C, 1.32 V)
+     - 0.35
+     - 1.11
+
+The tc bench gave 166.4 ppm/C at ss_cold (601.10, 602.08, 605.43, 609.39 and
+613.69 mV at -40, -10, 27, 55 and 85 C) and 32.6 ppm/C at tt.
+
+Cause
+-----
+
+The offset is not a static one. The amplifier offset testbench, which holds
+the amplifier in late evaluate, gives -0.09 mV at ss, 85 C and 1.08 V
+(``signoff sim signoff/vref.toml amp_offset --corner ss_cold --at temp=85
+--samples 0``, printed as early and late averages because the loop had not
+quite stopped moving). The sense switch between VB and the amplifier's (+)
+input drops 0.14 mV, so it is not the cause either.
+
+A hand-run copy of the ss, 85 C, 1.08 V wake deck with the amplifier's inner
+nodes saved shows what happens in every period. When EVL rises, the plates of
+A, B, O and T move from VDD onto VDRV and dump their charge on it. VDRV jumps
+by about 0.31 V, and x, which floats on the Miller capacitor outside late
+evaluate, jumps with it. The output stage then behaves as a diode-connected
+device: xno (0.3/8 um at 0.67 uA of leg P there) pulls VDRV back with its own
+gm of a few uS, and the recovery has a time constant near 200 ns. VDRV was
+still falling by about 35 mV/us at the end of the period.
+
+The mirror gates follow VDRV through their input capacitors, so the branch
+currents were still rising through late evaluate. VA - VB went from +2.8 mV
+at the strobe to -5.8 mV at the end of the period, the integrator settled on
+a late-evaluate average of -3.1 mV, and the hold window, which sits at the
+end of the period, saw the most negative part. VO rose by the same drift
+while C_hold tracked it, which is the 3.66 mV of ripple. The recovery is
+slowest at slow process and low supply, where leg P carries least and xno's gm is
+lowest, and at 85 C, where the mobility is lowest.
+
+Fix
+---
+
+The fix makes xno 1.1/8 um and leg P's bias diode xpd 0.67/2 um, a sixth of leg P's
+device instead of a half. Leg P then carries 1.7 uA at ss_cold, 2.2 uA at tt
+and 2.8 uA at ff_hot, and xno's gm is about three times larger. VDRV now
+recovers from the plate charge before the strobe. While C_hold tracks, VDRV
+moves by 2.7 mV at ss_cold, 1.1 mV at tt and 0.4 mV at ff_hot. At ss, 85 C
+and 1.08 V it moved by 13.5 mV before and by 2.8 mV with xno at 0.9/8 um.
+What is left is a small dip when the recharge buffer's bias and the
+amplifier's output switch turn on at the start of late evaluate. The supply
+current at tt rises by about 1.8 uA.
+
+The output level x then sets what is left of the offset. With xno at
+0.9/8 um x sat 13 mV above n3 at ss_cold and 53 mV above it at ff_hot, and
+the standing offset was -0.01 and +0.80 mV. 1.1/8 um lowers x by 27 to 45 mV
+and centres the offset between the two corners.
+
+Attempts
+--------
+
+The figures below come from hand-run copies of the wake deck (ngspice -b, one
+thread) at the corner and point named, with the drawn cells as at commit
+1842f64 and the inner nodes of the amplifier saved. The post-processing of
+the wake bench (``python3 -m artful.wake wake.dat``) gives the figures, and it
+gives exactly the signoff figures for the deck before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - xpd, xno (um)
+     - Point
+     - eval_offset_mv
+     - ripple_mv
+     - vref_mv
+   * - 2/2, 0.3/8 (before)
+     - ss, 85 C, 1.08 V
+     - -3.27
+     - 3.66
+     - 622.1
+   * - 1/2, 0.6/8
+     - ss, 85 C, 1.08 V
+     - -1.29
+     - 0.75
+     - 610.9
+   * - 0.67/2, 0.9/8
+     - ss, 85 C, 1.08 V
+     - -0.87
+     - 0.22
+     - 609.7
+   * - 0.67/2, 0.9/8
+     - ss_cold
+     - -0.01
+     - 0.57
+     - 607.4
+   * - 0.67/2, 0.9/8
+     - ff_hot
+     - 0.80
+     - 0.65
+     - 599.9
+   * - 0.67/2, 1.1/8 (fix)
+     - ss_cold
+     - -0.34
+     - 0.56
+     - 609.3
+   * - 0.67/2, 1.1/8 (fix)
+     - ff_hot
+     - 0.36
+     - 0.59
+     - 602.3
+   * - 0.67/2, 1.1/8 (fix)
+     - tt
+     - -0.14
+     - 0.27
+     - 606.2
+
+Results
+-------
+
+Every figure below is schematic for the amplifier, with the npn pair, the
+array and the mirror extracted. The wake figures come from ``signoff sim
+signoff/vref.toml wake --corner C --samples 0 -j 1`` (the corner's own point,
+85 C and the four ends of temperature and supply), the tc figures from
+``signoff sim signoff/vref.toml tc --corner C --samples 0 -j 1`` and the loop
+figures from ``signoff sim signoff/vref.toml loop --corner C --samples 0 -j 1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Before (tt, ss_cold, ff_hot)
+   * - eval_offset_mv
+     - -0.14
+     - -0.34
+     - 0.36
+     - -0.34, -0.49, 0.35
+   * - eval_offset_mv at 85 C
+     - -0.34
+     - -1.27
+     - 0.36
+     - -1.17, -3.27, 0.35
+   * - ripple_mv at 85 C
+     - 0.26
+     - 0.16
+     - 0.59
+     - 2.89, 3.66, 1.11
+   * - vref_mv
+     - 606.2
+     - 609.3
+     - 602.3
+     - 603.5, 603.3, 600.1
+   * - err_pct
+     - 0.15
+     - 0.73
+     - 0.05
+     - 0.39, 0.06, 0.41
+   * - settle_us
+     - 14.7
+     - 16.7
+     - 13.7
+     - 14.7, 15.7, 13.7
+   * - ready_abs_err_pct
+     - 0.0005
+     - 0.045
+     - 0.002
+     - 0.001, 0.016, 0.001
+   * - startup_fc
+     - 0.007
+     - 0.001
+     - 0.61
+     - 0.007, 0.001, 0.61
+   * - idd_ua
+     - 18.30
+     - 15.34
+     - 22.71
+     - 16.46, 13.64, 20.51
+   * - tc_ppm
+     - 38.8
+     - 32.5
+     - not run
+     - 32.6, 166.4, 58.1
+   * - loop.pm_deg
+     - 49.6
+     - 49.6
+     - 58.9
+     - 47.8 at ss_cold in the note on the amplifier's random offset
+
+The tc run at ss_cold gives 608.67, 607.75, 608.06, 609.09 and 610.22 mV at
+-40, -10, 27, 55 and 85 C (code 28), and the run at tt 609.76, 608.42,
+607.27, 606.93 and 606.82 mV (code 31). At tt VREF now falls with
+temperature, because R2/R1 was set while the amplifier's drift still added
+to the slope (see the note on the box temperature coefficient), so tt meets
+the 40 ppm/C stretch goal only just. In the loop run at ss_cold m_normal is
+0.009 and m_search -0.297, at tt 0.008 and -0.297, and at ff_hot 0.002 and
+-0.033.
+
+VREF at the ends of temperature and supply is 604.3 to 613.5 mV at ss_cold,
+604.7 to 607.1 mV at tt and 602.3 to 606.3 mV at ff_hot. The ff_hot run at
+-40 C and 1.08 V, which had not settled before, now settles in 14.7 us. At ss
+and 1.32 V the ripple is 0.99 mV at -40 C and 0.26 mV at 85 C, against
+4.82 mV at both before, so that ripple had the same cause.
+
+The offset at 85 C is still -1.27 mV at ss and 1.08 V, and -0.79 mV at tt and
+1.08 V. It is now a standing offset, flat through late evaluate, and in the
+runs above it follows the level of x against n3 by about 10 to 20 mV per volt.
+x is set by leg P's current, which a resistor defines, while n3 follows the
+tail, so the two drift apart with temperature and supply. A leg P current
+taken from the tail would be the next thing to try.
+
+The supply current at tt is 18.3 uA against the specification's 20 uA (22.7 uA
+at ff_hot, where no row holds it). The
+start-up's x replica (2.4/8 um) was eight times the old 0.3/8 um output device
+and is now about twice the new one, so x starts above its working level at
+the release. The wake runs settle within 17 us at every corner and end, but
+the startup bench was not run with this change.
+
+Status
+------
+
+The fix is not in the circuit. A CI run of the macro with it, the
+comparator's input switches and the late cut in search (commit 4d8f995,
+stopped before its end) gave what the runs above promised: tc 18.7, 44.7 and
+51.1 ppm/C at tt, ss_cold and ff_hot, strobe_recovery 0.14 mV at tt and
+recharge_vdrv -0.39 mV at ff_hot. But the start-up bench's cases at -40 C with
+3 mV of delvto on one input device failed. At tt the case with -3 mV had not
+settled at the end of its run (the core current still moved 4.8% over the last
+five periods and ended at 1.44 uA), and the case with +3 mV started in
+12.9 us against 10 us. At ff_hot the case with -3 mV never started (0.97 uA)
+and the one with +3 mV had not settled. The mirror bench at ss_cold ended
+with VDRV still moving 1.7 mV across the recharge, so it gave no copy or VDRV
+figure. The start-up's x replica, now about twice the output device instead
+of eight times, is the first suspect for both start-up failures. The fix comes
+back with the replica resized, once the start-up bench passes at the three
+corners.
+
