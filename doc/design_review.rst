@@ -16,6 +16,11 @@ run signoff/vref.toml``), unless a row names another run. That run was
 stopped after its wake, comparator, tc, line, phase, logic, flow and loop
 benches to leave the machine to CI, so the mirror, array, start-up,
 clock-rate, strobe and amplifier figures come from the runs each row names.
+Since then the npn pair is simulated from its extraction with self-heating off
+in every unit, the comparator reads its inputs through switches that open at
+the strobe, and the amplifier's late window in search ends early at ff and
+cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
+--corner CORNER --samples 0`` and the commit.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +162,12 @@ clock-rate, strobe and amplifier figures come from the runs each row names.
        at 85 C the input difference is -1.18 mV at tt and -3.26 mV at ss_cold,
        where no row holds it. VREF 603.5, 603.3 and 600.1 mV, met. Over the 38 of
        40 samples that ran, VREF is 580.6 to 625.9 mV; samples 10 and 28 stop in
-       the extracted npn pair (pending).
+       the extracted npn pair (pending). The difference at 85 C sets tc at
+       ss_cold: 166.4 ppm/C (tc bench, commit 1842f64, pending), and -3.35 mV
+       at ss, 1.08 V, 85 C with the comparator's switches (wake bench, commit
+       0461b59). A faster output stage takes it to -1.27 mV and tc to 44.7
+       ppm/C, but stops the start-up when cold with 3 mV of offset, so it is
+       held back (note on the output stage's recovery).
    * - R11
      - One LSB is 0.7% while the raw error's sigma is 0.35%, and the
        comparator's sigma is 0.39% of e.
@@ -170,7 +180,9 @@ clock-rate, strobe and amplifier figures come from the runs each row names.
        0.226% with the drawn mirror (commit 1c607e4), codes 0 and 63 at -7.30% and
        +7.50%. Comparator sigma 1.15, 1.07 and 1.33 mV and mean -0.51, -0.29 and
        -0.49 mV at tt, ss_cold and ff_hot, within the 3 mV limit but above the
-       1 mV aim. mirror_error worst 0.95% over the 38 of 40 samples that ran (raw
+       1 mV aim. With the input switches that open at the strobe, 1.35, 1.05
+       and 1.90 mV and +0.50, +0.36 and +0.64 mV (comp bench, 40 samples,
+       commit d1a73dd). mirror_error worst 0.95% over the 38 of 40 samples that ran (raw
        0.84%); the other 2 stop in the extracted npn pair (pending).
    * - R12, R17
      - At ss, 1.08 V and 85 C the core never starts, and without the
@@ -181,12 +193,17 @@ clock-rate, strobe and amplifier figures come from the runs each row names.
        latched, and only in late evaluate.
      - startup bench with +3 and -3 mV of delvto at -40 C; vref_ends row
        (VREF at -40 and 85 C, 1.08 and 1.32 V, every corner)
-     - No figure in the run: at each corner the start-up bench's six transients
-       had not finished after signoff's 30 minutes (pending). With only the npn
-       pair extracted, the bench gives 5.99 us for its slowest case at tt, and
-       3.94 us for the -40 C case with -3 mV of delvto (runs of commit a600763,
-       design note on the diode pair layout). vref_ends was not reached before
-       the run stopped.
+     - No figure in the sign-off run: at each corner the start-up bench's six
+       transients had not finished after signoff's 30 minutes. With the pair's
+       own netlist (self-heating off) the bench runs in about 24 minutes and
+       gives 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot, met, and
+       3.94, 7.94 and 5.94 us (+3 mV) and 3.94, 8.94 and 5.94 us (-3 mV) for
+       the cases at -40 C (startup bench, commit 1842f64). vref_ends: at ff,
+       -40 C and 1.08 V the core slid below Q1's knee after the search and
+       VREF ended near 291 mV; with the late window in search cut short there
+       it settles at 600.9 mV (note on the late cut in search), and VREF over
+       the ends is 605.5 to 636.1 mV at ss_cold (wake bench, commit
+       0461b59).
    * - R13
      - The wake bench took a moving value as final, the loop bench missed
        the slow mode, and the line deck never used {vdd}.
@@ -200,7 +217,10 @@ clock-rate, strobe and amplifier figures come from the runs each row names.
        drift of the last periods at most 0.002%), and at ss_cold and 85 C it now
        gives figures (settle 15.7 us). dead_time 10.0 to 11.6 ns at the three
        corners and 7.6 to 12.4 ns at the crossings, met. The line deck gives 7.24
-       mV at tt (stretch row); at ff_hot its 1.08 V run has not settled.
+       mV at tt (stretch row); at ff_hot its 1.08 V run has not settled. ngspice
+       can write two time points of one edge that agree in their first eleven
+       digits, which the wake measurement refused as time that does not
+       increase (tt, 85 C); every bench now writes fifteen digits.
    * - R14
      - VDRV sinks during REC because leg P's gate is on the recharged bus.
      - blocks the specification with a buffer
@@ -236,7 +256,13 @@ clock-rate, strobe and amplifier figures come from the runs each row names.
      - costs vref, function and mirror_error
      - Both are rows at tt now (clock_rate, strobe_recovery).
      - clock_rate and strobe benches
-     - Not run with the drawn cells before the run was stopped. On the
-       schematic (CI run of commit b606484) clock_rate gave -3.48 mV and
-       strobe_recovery 2.92 mV at code 0 (1.76 mV at code 32), both pending.
+     - On the schematic (CI run of commit b606484) clock_rate gave -3.48 mV
+       and strobe_recovery 2.92 mV at code 0. With the drawn cells (commit
+       1842f64) strobe_recovery is 5.62 mV, most of it the StrongARM's
+       kickback on VO and the string's top, and 2.57 mV with the input
+       switches (commit d1a73dd, pending); the rest is VDRV still falling
+       after the strobe, which the held-back output stage removes (0.14 mV).
+       The wake at 0.5 MHz does not settle: VREF alternates between about 640
+       and 527 mV, because the integration window doubles and the loop's
+       slowest mode passes m = -1 (note on the comparator inputs, pending).
 
