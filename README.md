@@ -76,6 +76,28 @@ on the pending list, `signoff/pending`, with its reason.
 | startup_charge, project row (fC) | at most 1 | 0.007 | 0.001 | 0.61 | met |
 | dead_time, project row (ns) | at least 5 | 10.1 | 11.6 | 10.0 | met |
 
+Since that run, the npn pair is simulated from signoff's extraction with
+self-heating off in every unit (`build/own/vref_npn.spice`, written by `make
+layouts`), the comparator reads its inputs through switches that open at the
+strobe, and the amplifier's late window in search ends early at ff and cold.
+Runs of `signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0` on
+those commits give:
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| tc, code held (ppm/C) | at most 80 | 32.6 | 166.4 | | tc, commit 1842f64 |
+| startup (us) | at most 10 | 5.99 | 8.94 | 5.94 | startup, commit 1842f64 |
+| ripple at 85 C (mV) | at most 3 | 2.89 | 1.82 | | wake, commits 1842f64 (tt) and 0461b59 |
+| vref_ends (mV) | 560 to 640 | 598.2 to 611.9 | 605.5 to 636.1 | | wake, commits 1842f64 (tt) and 0461b59 |
+| strobe_recovery (mV) | at most 0.6 | 2.57 | | | strobe, commit d1a73dd |
+
+At ff, -40 C and 1.08 V the core slid below its working current after the
+search, and with the late window cut short there it settles at 600.9 mV
+(wake at ff_hot, design note on the late cut in search). A faster output stage brings tc at ss_cold to 44.7
+ppm/C and strobe_recovery to 0.14 mV, but stops the start-up when cold with
+3 mV of amplifier offset, so it is not in the circuit yet (design note on the
+output stage's recovery).
+
 Each drawn cell passes its own configuration (`signoff run
 signoff/vref_npn.toml`, `vref_array.toml` and `vref_mirror.toml`: DRC, LVS,
 extraction, its row and its planted layout faults), SIGNOFF PASS on commit
