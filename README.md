@@ -39,69 +39,54 @@ and each design failure met so far has a short note in `doc/notes/`.
 
 ## Results
 
-Figures from `signoff run signoff/vref.toml` on commit 2ec92cd on
-2026-12-26, with vref_npn, vref_array and vref_mirror extracted from their
-layouts and every other block from its schematic. The run was stopped after
-its wake, comparator, tc, line, phase, logic, flow and loop benches, to leave
-the machine to CI, so its rows are the ones below; the rows of the other
-benches (array, mirror, start-up, clock rate, strobe, amplifier offset and the
-VREF ends) are given in CI's output and, with the runs that made them, in the
-datasheet and the design review. "npn stop" marks a run that ngspice ended
-with a timestep too small in the extracted npn13G2 pair. Every unmet row is
-on the pending list, `signoff/pending`, with its reason.
+Figures from CI on a clean clone of commit 90894cb on 2026-12-26 (`.ci/run`,
+73 minutes on 8 cores), with vref_npn (signoff's extraction with
+self-heating off in every unit, `build/own/vref_npn.spice`), vref_array and
+vref_mirror extracted from their layouts and every other block from its
+schematic. That run ended in SIGNOFF FAIL: 21 of 32 rows met, and three of
+the failing rows (loop_stability, recharge_copy, vref_ends) had no pending
+row yet. They are on the pending list since commit 6a5d8cd, with every other
+unmet row and its reason. "npn stop" marks a run that ngspice ended with a
+timestep too small in an npn13G2.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_tt, mirror error after the search (%) | at most 2 | 0.39 |  |  | met |
-| function, every corner (%) | at most 2 | 0.39 | 0.06 | 0.41 | met |
-| vref (mV) | 560 to 640 | 603.5 | 603.3 | 600.1 | met |
-| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 580.6 to 625.9 over 38 samples, 2 npn stops |  |  | pending |
-| tc, code held (ppm/C) | at most 80 | npn stop | 166.6 | 58.1 | pending |
-| mirror_error, worst of 40 samples (%) | at most 2 | 0.95 over 38 samples, 2 npn stops |  |  | pending |
-| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.84 over 38 samples |  |  | printed |
-| comp_offset, sigma of 40 samples (mV) | at most 3 | 1.15 | 1.07 | 1.33 | met |
-| ripple at 85 C (mV) | at most 3 | 2.87 | 3.66 | 1.11 | pending |
-| wake_time (us) | at most 20 | 14.7 | 15.7 | 13.7 | met |
-| supply_current (uA) | at most 20 | 16.45 |  |  | met |
-| line_regulation (mV) | stretch, 2 | 7.24 | npn stop | not settled | unmet stretch |
-| tc_typical (ppm/C) | stretch, 40 | npn stop |  |  | unmet stretch |
-| logic_bench, failures | 0 | 0 (Icarus) |  |  | met |
-| logic_reset, unknown outputs | 0 | 0 (Icarus) |  |  | met |
-| flow_violations | 0 | 0 (routed) |  |  | met |
-| flow_setup_slack (ns) | at least 0 | 18.778 (routed) |  |  | met |
-| flow_hold_slack (ns) | at least 0 | 0.227 (routed) |  |  | met |
-| comp_offset_mean, project row (mV) | -1 to 1 | -0.51 | -0.29 | -0.49 | met |
-| ready_error, project row (%) | at most 0.5 | 0.001 | 0.016 | 0.0001 | met |
-| hold_offset, project row (mV) | -0.5 to 0.5 | -0.35 | -0.49 | 0.35 | met |
+| function, mirror error after the search (%) | at most 2 | 0.02 | 0.76 | 0.21 | met |
+| vref (mV) | 560 to 640 | 609.2 | 614.9 | 603.0 | met |
+| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 580.3 to 630.2 over 37 samples, 3 npn stops | | | pending |
+| mirror_error, worst of 40 samples (%) | at most 2 | 0.84 over 37 samples | | | pending |
+| tc, code held (ppm/C) | at most 80 | 43.3 | 175.6 | 52.0 | pending |
+| comp_offset, sigma of 40 samples (mV) | at most 3 | 1.35 | 1.05 | 1.90 | met |
+| ripple at 85 C (mV) | at most 3 | 1.37 | 1.82 | 0.46 | met |
+| wake_time (us) | at most 20 | 14.7 | 15.7 | 14.7 | met |
+| supply_current (uA) | at most 20 | 16.44 | | | met |
+| startup (us) | at most 10 | 5.99 | 8.94 | 5.94 | met |
+| loop_stability, phase margin (deg) | at least 45 | 47.3 | npn stop | 55.7 | pending |
+| line_regulation (mV) | stretch, 2 | 7.44 | npn stop | not settled | unmet stretch |
+| tc_typical (ppm/C) | stretch, 40 | 43.3 | | | unmet stretch |
+| logic_bench and logic_reset | 0 | 0 and 0 (Icarus) | | | met |
+| flow violations, setup and hold slack | 0, at least 0 | met (routed) | | | met |
+| comp_offset_mean, project row (mV) | -1 to 1 | 0.50 | 0.36 | 0.64 | met |
+| ready_error, project row (%) | at most 0.5 | 0.002 | 0.014 | 0.0001 | met |
+| hold_offset, project row (mV) | -0.5 to 0.5 | -0.37 | -0.49 | 0.31 | met |
 | startup_charge, project row (fC) | at most 1 | 0.007 | 0.001 | 0.61 | met |
-| dead_time, project row (ns) | at least 5 | 10.1 | 11.6 | 10.0 | met |
+| recharge_copy, project row | at least 0.9 | 0.921 | 0.905 | not settled | pending |
+| recharge_vdrv, project row (mV) | -1 to 1 | -0.39 | 0.31 | not settled | pending |
+| vref_ends, project row (mV) | 560 to 640 | npn stop at -40 C, 1.08 V; 602.0 to 620.5 | 605.5 to 636.1 | 601.1 to 608.1 | pending |
+| strobe_recovery, project row (mV) | at most 0.6 | 2.57 | | | pending |
+| clock_rate, project row (mV) | -1 to 1 | 0.5 MHz wake not settled | | | pending |
+| amp_offset, project row, sigma of 40 (mV) | at most 1 | 1.36 | 1.01 over 33 | 1.33 | pending |
 
-Since that run, the npn pair is simulated from signoff's extraction with
-self-heating off in every unit (`build/own/vref_npn.spice`, written by `make
-layouts`), the comparator reads its inputs through switches that open at the
-strobe, and the amplifier's late window in search ends early at ff and cold.
-Runs of `signoff sim signoff/vref.toml BENCH --corner CORNER --samples 0` on
-those commits give:
-
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| tc, code held (ppm/C) | at most 80 | 32.6 | 166.4 | | tc, commit 1842f64 |
-| startup (us) | at most 10 | 5.99 | 8.94 | 5.94 | startup, commit 1842f64 |
-| ripple at 85 C (mV) | at most 3 | 2.89 | 1.82 | | wake, commits 1842f64 (tt) and 0461b59 |
-| vref_ends (mV) | 560 to 640 | 598.2 to 611.9 | 605.5 to 636.1 | | wake, commits 1842f64 (tt) and 0461b59 |
-| strobe_recovery (mV) | at most 0.6 | 2.57 | | | strobe, commit d1a73dd |
-
-At ff, -40 C and 1.08 V the core slid below its working current after the
-search, and with the late window cut short there it settles at 600.9 mV
-(wake at ff_hot, design note on the late cut in search). A faster output stage brings tc at ss_cold to 44.7
-ppm/C and strobe_recovery to 0.14 mV, but stops the start-up when cold with
-3 mV of amplifier offset, so it is not in the circuit yet (design note on the
-output stage's recovery).
-
-Each drawn cell passes its own configuration (`signoff run
+The make target stopped after the macro's configuration, so the drawn cells'
+own configurations did not run in that CI. Each passed alone (`signoff run
 signoff/vref_npn.toml`, `vref_array.toml` and `vref_mirror.toml`: DRC, LVS,
-extraction, its row and its planted layout faults), SIGNOFF PASS on commit
-2ec92cd.
+extraction, its row and its planted layout faults), vref_npn with SIGNOFF PASS
+on commit 1842f64 and the other two on commit 2ec92cd, and none of their
+layouts has changed since.
+
+A faster output stage brings tc at ss_cold to 44.7 ppm/C and strobe_recovery
+to 0.14 mV, but stops the start-up when cold with 3 mV of amplifier offset,
+so it is not in the circuit yet (design note on the output stage's recovery).
 
 ## Use
 
