@@ -125,12 +125,13 @@ with a timestep too small, among them two of the 40 mismatch samples, which
 leaves the mismatch rows without a figure for them. The open rows and
 their reasons are on the pending list, ``signoff/pending``.
 
-Later runs, each named in the design review, change these figures. With the
-pair's own netlist (self-heating off) the start-up takes 5.99, 8.94 and
-5.94 us at tt, ss_cold and ff_hot and the TC at tt is 32.6 ppm/C. With the
-comparator's input switches the ripple at ss_cold and 85 C is 1.82 mV and the
-comparator's sigma 1.35, 1.05 and 1.90 mV. The TC at ss_cold is still
-166.4 ppm/C.
+A later CI run on commit 90894cb, with the pair's own netlist (self-heating
+off), the comparator's input switches and the late cut in search, changes
+these figures: start-up 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot,
+ripple at 85 C 1.37, 1.82 and 0.46 mV, comparator sigma 1.35, 1.05 and
+1.90 mV, box TC 43.3, 175.6 and 52.0 ppm/C, VREF 609.2, 614.9 and 603.0 mV,
+and VREF over 37 of the 40 mismatch samples 580.3 to 630.2 mV. The README
+holds that run's table.
 
 .. list-table::
    :header-rows: 1
