@@ -127,7 +127,8 @@ their reasons are on the pending list, ``signoff/pending``.
 
 A later CI run on commit 90894cb, with the pair's own netlist (self-heating
 off), the comparator's input switches and the late cut in search, changes
-these figures: start-up 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot,
+these figures (vref_npn, vref_array and vref_mirror extracted, every other
+block from its schematic): start-up 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot,
 ripple at 85 C 1.37, 1.82 and 0.46 mV, comparator sigma 1.35, 1.05 and
 1.90 mV, box TC 43.3, 175.6 and 52.0 ppm/C, VREF 609.2, 614.9 and 603.0 mV,
 and VREF over 37 of the 40 mismatch samples 580.3 to 630.2 mV. The README

@@ -64,12 +64,16 @@ timestep too small in an npn13G2.
 | loop_stability, phase margin (deg) | at least 45 | 47.3 | npn stop | 55.7 | pending |
 | line_regulation (mV) | stretch, 2 | 7.44 | npn stop | not settled | unmet stretch |
 | tc_typical (ppm/C) | stretch, 40 | 43.3 | | | unmet stretch |
+| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.78 over 37 samples | | | printed |
 | logic_bench and logic_reset | 0 | 0 and 0 (Icarus) | | | met |
 | flow violations, setup and hold slack | 0, at least 0 | met (routed) | | | met |
 | comp_offset_mean, project row (mV) | -1 to 1 | 0.50 | 0.36 | 0.64 | met |
 | ready_error, project row (%) | at most 0.5 | 0.002 | 0.014 | 0.0001 | met |
 | hold_offset, project row (mV) | -0.5 to 0.5 | -0.37 | -0.49 | 0.31 | met |
 | startup_charge, project row (fC) | at most 1 | 0.007 | 0.001 | 0.61 | met |
+| dead_time, project row (ns) | at least 5 | 10.1 | 11.6 | 10.0 | met |
+| lsb, project row (% of the branch current) | 0.1 to 0.25 at tt | 0.211 | | | met |
+| range_low and range_high, project rows, codes 0 and 63 (%) | at most -3, at least +3 | -8.00 and +6.13 | -10.39 and +10.58 | -5.95 and +3.59 | met |
 | recharge_copy, project row | at least 0.9 | 0.921 | 0.905 | not settled | pending |
 | recharge_vdrv, project row (mV) | -1 to 1 | -0.39 | 0.31 | not settled | pending |
 | vref_ends, project row (mV) | 560 to 640 | npn stop at -40 C, 1.08 V; 602.0 to 620.5 | 605.5 to 636.1 | 601.1 to 608.1 | pending |
