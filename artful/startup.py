@@ -1,4 +1,4 @@
-"""Start-up times of the startup bench from its wrdata files."""
+"""Start-up times of the startup and startup_offset benches from their wrdata files."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,10 @@ CASES = [
     ("start_evaluate_us", "startup_evaluate.dat", "v(en)", 0.5),
     ("start_search_us", "startup_search.dat", "v(en)", 0.5),
     ("start_ramp_us", "startup_ramp.dat", "v(vdd)", 0.9),
+]
+# -40 C with 3 mV of amplifier offset of either sign, a bench of its own so that CI runs
+# it beside the cases above
+OFFSET_CASES = [
     ("start_cold_plus_us", "startup_cold_plus.dat", "v(en)", 0.5),
     ("start_cold_minus_us", "startup_cold_minus.dat", "v(en)", 0.5),
 ]
@@ -77,10 +81,10 @@ def start_time(data, signal, fraction):
     return float(times[first] - start)
 
 
-def figures(folder):
+def figures(folder, cases=CASES):
     """Return the figures that could be measured and the errors of the others."""
     results, errors = [], []
-    for name, filename, signal, fraction in CASES:
+    for name, filename, signal, fraction in cases:
         path = Path(folder) / filename
         try:
             data = waves.read(path, ["v(rck)", signal, CURRENT])
@@ -90,12 +94,16 @@ def figures(folder):
     return results, errors
 
 
-def summary(folder):
+def summary(folder, cases=CASES):
     """figures, with start_us, the slowest case, ahead of the cases when every case gave one."""
-    results, errors = figures(folder)
+    results, errors = figures(folder, cases)
     if not errors:
         results = [("start_us", max(value for _, value in results)), *results]
     return results, errors
+
+
+def offset_summary(folder):
+    return summary(folder, OFFSET_CASES)
 
 
 def main(argv=None):

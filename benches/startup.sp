@@ -78,33 +78,6 @@ reset
 tran 5n 28.2u uic
 wrdata startup_ramp.dat v(rck) v(vdd) i(vb)
 
-* -40 C, EN in recharge, 3 mV of amplifier offset of either sign on the (+) input device.
-* Below Q1's knee VA - VB is only a few mV, so this is where an offset of the wrong sign
-* would hold the core down.
-alterparam ramp=0.2u
-alterparam en_time=1.05u
-reset
-option temp=-40
-let shift = 3e-3
-alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
-let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
-if abs(applied - shift) > 1e-9
-  echo "Error: the threshold shift did not reach xdut.xamp.xn1"
-  quit 1
-end
-tran 5n 28.2u uic
-wrdata startup_cold_plus.dat v(rck) v(en) i(vb)
-
-reset
-option temp=-40
-let shift = -3e-3
-alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
-let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
-if abs(applied - shift) > 1e-9
-  echo "Error: the threshold shift did not reach xdut.xamp.xn1"
-  quit 1
-end
-tran 5n 28.2u uic
-wrdata startup_cold_minus.dat v(rck) v(en) i(vb)
 .endc
+
 .end

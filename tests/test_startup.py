@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from artful import startup
+from artful import startup, startup_offset
 from signals import parse, write
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,8 +76,8 @@ COLD_PLUS = tail([0, 0, 3.9])                          # 1.99 us, 0.94 us after 
 COLD_MINUS = tail([0, 0, 1.0, 2.0, 3.0, 3.5, 4.1])     # 5.99 us, 4.94 us after EN at 1.05 us
 
 EXPECTED = {"start_recharge_us": 3.94, "start_evaluate_us": 3.39,
-            "start_search_us": 2.39, "start_ramp_us": 1.99,
-            "start_cold_plus_us": 0.94, "start_cold_minus_us": 4.94}
+            "start_search_us": 2.39, "start_ramp_us": 1.99}
+OFFSET_EXPECTED = {"start_cold_plus_us": 0.94, "start_cold_minus_us": 4.94}
 
 
 def write_run(folder, recharge=RECHARGE, evaluate=EVALUATE, search=SEARCH, ramp=RAMP,
@@ -91,8 +91,8 @@ def write_run(folder, recharge=RECHARGE, evaluate=EVALUATE, search=SEARCH, ramp=
     return folder
 
 
-def run(capsys, folder):
-    code = startup.main([str(folder)])
+def run(capsys, folder, module=startup):
+    code = module.main([str(folder)])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -108,7 +108,27 @@ def test_figures(tmp_path, capsys, header):
     assert list(figures) == ["start_us"] + list(EXPECTED)
     for name, value in EXPECTED.items():
         assert figures[name] == pytest.approx(value, abs=1e-6), name
+    assert figures["start_us"] == pytest.approx(3.94, abs=1e-6)
+
+
+@pytest.mark.parametrize("header", ["lower", "upper"])
+def test_offset_figures(tmp_path, capsys, header):
+    code, out, err = run(capsys, write_run(tmp_path, header=header), startup_offset)
+    assert code == 0, err
+    assert err == ""
+    figures = parse(out)
+    assert list(figures) == ["start_us"] + list(OFFSET_EXPECTED)
+    for name, value in OFFSET_EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
     assert figures["start_us"] == pytest.approx(4.94, abs=1e-6)
+
+
+def test_offset_run_reads_only_its_own_files(tmp_path, capsys):
+    for name in ["recharge", "evaluate", "search", "ramp"]:
+        (write_run(tmp_path) / f"startup_{name}.dat").unlink()
+    code, out, err = run(capsys, tmp_path, startup_offset)
+    assert code == 0, err
+    assert parse(out)["start_cold_minus_us"] == pytest.approx(4.94, abs=1e-6)
 
 
 def test_worst_is_the_latest_case(tmp_path, capsys):
@@ -234,9 +254,20 @@ def test_missing_folder_command_line(tmp_path):
 
 def test_missing_case_file(tmp_path, capsys):
     (write_run(tmp_path) / "startup_cold_minus.dat").unlink()
-    code, out, err = run(capsys, tmp_path)
+    code, out, err = run(capsys, tmp_path, startup_offset)
     assert code != 0
     figures = parse(out)
     assert "start_us" not in figures and "start_cold_minus_us" not in figures
     assert figures["start_cold_plus_us"] == pytest.approx(0.94, abs=1e-6)
     assert "startup_cold_minus.dat" in err
+
+
+def test_offset_command_line(tmp_path):
+    write_run(tmp_path, cold_minus=tail([0.0], final=0.2))
+    result = subprocess.run([sys.executable, "-m", "artful.startup_offset", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    figures = parse(result.stdout)
+    assert "start_us" not in figures
+    assert figures["start_cold_plus_us"] == pytest.approx(0.94, abs=1e-6)
+    assert "never started" in result.stderr
