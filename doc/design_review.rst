@@ -191,14 +191,19 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
      - blocks vref and ripple at ss_cold and 85 C; costs startup
      - The start-up releases on a replica of Q1 (a level that tracks VBE1),
        latched, and only in late evaluate.
-     - startup bench with +3 and -3 mV of delvto at -40 C; vref_ends row
-       (VREF at -40 and 85 C, 1.08 and 1.32 V, every corner)
+     - startup_offset bench and project row (+3 and -3 mV of delvto on one
+       amplifier input device, -40 C, every corner); vref_ends row (VREF at
+       -40 and 85 C, 1.08 and 1.32 V, every corner)
      - No figure in the sign-off run: at each corner the start-up bench's six
        transients had not finished after signoff's 30 minutes. With the pair's
        own netlist (self-heating off) the bench runs in about 24 minutes and
-       gives 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot, met, and
-       3.94, 7.94 and 5.94 us (+3 mV) and 3.94, 8.94 and 5.94 us (-3 mV) for
-       the cases at -40 C (startup bench, commit 1842f64). vref_ends: at ff,
+       gives 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot, met (startup
+       bench, commit 1842f64). The two cold cases with offset now run as a
+       bench of their own, startup_offset, so that CI runs them beside the four
+       enable cases: 3.94, 7.94 and 5.94 us (+3 mV) and 3.94, 8.94 and 5.94
+       us (-3 mV) at tt, ss_cold and ff_hot, met (``signoff sim
+       signoff/vref.toml startup_offset --corner C --samples 0``, commit
+       aca96ec, schematic). vref_ends: at ff,
        -40 C and 1.08 V the core slid below Q1's knee after the search and
        VREF ended near 291 mV; with the late window in search cut short there
        it settles at 600.9 mV (note on the late cut in search), and VREF over
