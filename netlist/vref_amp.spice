@@ -41,17 +41,20 @@ xop X INTB xo VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrn n3 INTB xo VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xrp n3 INT xo VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* output stage, 0.3/8 um so x sits near 0.6 V at 1 uA: sinks against leg P and takes the
-* plate charge at each evaluate start
-xno VDRV X no VSS sg13_lv_nmos w=0.3u l=8u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* output stage: sinks against leg P and takes the plate charge at each evaluate start. At
+* 0.3/8 um its gm of a few uS left VDRV recovering from that charge through late evaluate
+* (about 200 ns at ss, 85 C), so the mirror currents were still rising while C_hold tracked.
+* 1.1/8 um with leg P near 2 uA recovers before the strobe and puts x near n3 at the corners
+xno VDRV X no VSS sg13_lv_nmos w=1.1u l=8u as=0.37p ad=0.37p ps=2.88u pd=2.88u
 xnoe no EN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Miller capacitor
 xcc VDRV X cap_cmim w=31.6u l=31.6u
 
 * leg P's bias, 0.5 uA through 1.5 MOhm; a fixed current keeps VDRV's local loop out of the
-* mirror, whose currents dip in every recharge
+* mirror, whose currents dip in every recharge. The diode is a sixth of leg P's device, so
+* leg P carries 1.7 to 2.8 uA over the corners for the output stage's gm
 xpe pr ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpd PBIAS PBIAS pr VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd PBIAS PBIAS pr VDD sg13_lv_pmos w=0.67u l=2u as=0.23p ad=0.23p ps=2.02u pd=2.02u
 xpr PBIAS VSS VSS rppd w=0.5u l=2900u b=0
 xpz PBIAS EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

@@ -108,7 +108,7 @@ xcp nc detb VDRV VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xpk0 nh holdb PDS VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpk1 nk holdb nh VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpr nk nr VSS rppd w=0.5u l=98u b=0
-xnx nr nr VSS VSS sg13_lv_nmos w=2.4u l=8u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xnx nr nr VSS VSS sg13_lv_nmos w=3.6u l=8u as=1.22p ad=1.22p ps=7.88u pd=7.88u
 xxn nr hold X VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xxp nr holdb X VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
