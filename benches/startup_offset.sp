@@ -54,11 +54,10 @@ set wr_singlescale
 set numdgt=15
 set wr_vecnames
 
-* -40 C, EN in recharge, 3 mV of amplifier offset of either sign on the (+) input device.
-* Below Q1's knee VA - VB is only a few mV, so this is where an offset of the wrong sign
-* would hold the core down.
+* EN in recharge, 3 mV of amplifier offset of either sign on the (+) input device. The row
+* runs the deck at -40 C, because below Q1's knee VA - VB is only a few mV and the cold end is
+* where an offset of the wrong sign would hold the core down.
 reset
-option temp=-40
 let shift = 3e-3
 alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
 let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
@@ -70,7 +69,6 @@ tran 5n 28.2u uic
 wrdata startup_cold_plus.dat v(rck) v(en) i(vb)
 
 reset
-option temp=-40
 let shift = -3e-3
 alter @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto] = $&shift
 let applied = @n.xdut.xamp.xn1.nsg13_lv_nmos[delvto]
