@@ -98,12 +98,15 @@ xcn nc det VDRV VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 xcp nc detb VDRV VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * the amplifier's integrating node onto a replica of its output device, so the output stage
-* holds VDRV there once the latch releases instead of starting from x = 0. The replica (eight
-* times the width) is fed through 50 kOhm, because leg P's own current is resistor-defined too,
-* and that keeps x within about 12 mV of its working level at the corners and at ss, 1.08 V,
-* 85 C. A fixed PMOS source left x up to 70 mV low there, and VDRV then rose at the release
-* and dropped the core to a third of its current. The 12 uA also outrun the clamp's fall of
-* VDRV, which the Miller capacitor copies onto x.
+* holds VDRV there once the latch releases instead of starting from x = 0. The replica is fed
+* through 50 kOhm, because leg P's own current is resistor-defined too. At 3.6/8 um it runs at
+* 1.7 times the output device's current density and holds x about 40 mV above its working
+* level at tt, -40 C. At 2.4/8 um x sat 95 mV high there, the core carried three times its
+* final current under the clamp, and the faster output stage turned the amplifier's correction
+* after the release into a drop below the level where 3 mV of input offset holds the core down.
+* A fixed PMOS source left x up to 70 mV low at ss, 1.08 V, 85 C, and VDRV then rose at the
+* release and dropped the core to a third of its current. The 13 uA also outrun the clamp's
+* fall of VDRV, which the Miller capacitor copies onto x.
 * two 2/0.5 um headers in series: one 1/0.13 um header leaked 4 nA into the replica at ff_hot
 xpk0 nh holdb PDS VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpk1 nk holdb nh VDD sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
