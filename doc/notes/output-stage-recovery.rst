@@ -87,6 +87,16 @@ The output level x then sets what is left of the offset. With xno at
 the standing offset was -0.01 and +0.80 mV. 1.1/8 um lowers x by 27 to 45 mV
 and centres the offset between the two corners.
 
+The start-up's replica of the output device (xnx, see the note on the
+start-up kick) goes from 2.4/8 to 3.6/8 um with it. Before the release the
+start-up holds x on that replica, and with the old width x sat far above the
+faster device's working level. The start-up then failed at -40 C with 3 mV
+of amplifier offset, as described in the Status section. At 3.6/8 um the
+replica runs at 1.7 times the output device's current density. A wider
+replica would hold x lower still, but each width costs a full set of
+start-up runs at the three corners, and 3.6/8 um already starts every case
+within 6 us.
+
 Attempts
 --------
 
@@ -242,28 +252,97 @@ tail, so the two drift apart with temperature and supply. A leg P current
 taken from the tail would be the next thing to try.
 
 The supply current at tt is 18.3 uA against the specification's 20 uA (22.7 uA
-at ff_hot, where no row holds it). The
-start-up's x replica (2.4/8 um) was eight times the old 0.3/8 um output device
-and is now about twice the new one, so x starts above its working level at
-the release. The wake runs settle within 17 us at every corner and end, but
-the startup bench was not run with this change.
+at ff_hot, where no row holds it). These runs still had the start-up's x
+replica at 2.4/8 um.
 
 Status
 ------
 
-The fix is not in the circuit. A CI run of the macro with it, the
-comparator's input switches and the late cut in search (commit 4d8f995,
-stopped before its end) gave what the runs above promised: tc 18.7, 44.7 and
-51.1 ppm/C at tt, ss_cold and ff_hot, strobe_recovery 0.14 mV at tt and
-recharge_vdrv -0.39 mV at ff_hot. But the start-up bench's cases at -40 C with
-3 mV of delvto on one input device failed. At tt the case with -3 mV had not
-settled at the end of its run (the core current still moved 4.8% over the last
-five periods and ended at 1.44 uA), and the case with +3 mV started in
-12.9 us against 10 us. At ff_hot the case with -3 mV never started (0.97 uA)
-and the one with +3 mV had not settled. The mirror bench at ss_cold ended
-with VDRV still moving 1.7 mV across the recharge, so it gave no copy or VDRV
-figure. The start-up's x replica, now about twice the output device instead
-of eight times, is the first suspect for both start-up failures. The fix comes
-back with the replica resized, once the start-up bench passes at the three
-corners.
+A CI run of the macro with the faster output stage, the comparator's input
+switches and the late cut in search (commit 4d8f995, stopped before its end)
+gave what the runs above promised: tc 18.7, 44.7 and 51.1 ppm/C at tt,
+ss_cold and ff_hot, strobe_recovery 0.14 mV at tt and recharge_vdrv
+-0.39 mV at ff_hot. But with the x replica still at 2.4/8 um the start-up
+failed at -40 C with 3 mV of delvto on the amplifier's (+) input device. At
+tt the case with -3 mV had not settled at the end of its run (1.44 uA, still
+moving 4.8% over the last five periods) and the case with +3 mV started in
+12.9 us. At ff_hot the case with -3 mV never started (0.97 uA) and the one
+with +3 mV had not settled.
 
+A hand-run copy of the startup_offset deck (tt, -40 C, -3 mV, schematic for
+the amplifier and the start-up, inner nodes saved, 12 us) shows why. The
+table gives the core current and x 10 ns before each RCK rise. The release
+falls in the LATE window before 4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Replica level (V)
+     - Under the clamp (uA)
+     - 4.99 us (uA, x)
+     - 5.99 us (uA, x)
+     - 10.99 us (uA)
+   * - 2.4/8 um
+     - 0.600
+     - 12.2
+     - 8.80, 0.463
+     - 2.33, 0.504
+     - 1.95
+   * - 3.6/8 um
+     - 0.545
+     - 10.4
+     - 4.27, 0.501
+     - 3.59, 0.507
+     - 3.76
+
+The working level of x is 0.506 V there, so the 2.4/8 um replica held x
+95 mV high and the core carried three times its final current under the
+clamp. At the release the clamp's diode lets go of VDRV, the output device
+(still driven from the high x) pulls VDRV down by about 80 mV, and the Miller
+capacitor takes x down with it to 0.44 V. In the next LATE the amplifier
+sees the core at 9.5 uA and integrates x further down. The faster output
+stage turns that into a rise of VDRV of about 0.1 V in one period, so the
+core drops to 2.3 uA with VA at 0.61 V. That is below the point where 3 mV of
+offset holds the core (VA near 0.58 V at -40 C in the note on the start-up
+release level), and the current then sinks slowly. The old 0.3/8 um device,
+with about a third of the gm, moved VDRV that much less for the same error
+in x. With the 3.6/8 um replica x is held 40 mV high, the core comes out of
+the release at 4.3 uA, and the loop settles from there.
+
+The startup_offset figures with the 3.6/8 um replica come from ``signoff
+sim signoff/vref.toml startup_offset --corner C --samples 0 -j 1``, which
+runs at -40 C and the corner's own process and supply (schematic for the
+amplifier and the start-up, with the npn pair, the array and the mirror
+extracted). The row allows 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - +3 mV
+     - 3.94
+     - 4.94
+     - 5.94
+   * - -3 mV
+     - 4.94
+     - 3.94
+     - 5.94
+   * - Final core current, +3 and -3 mV (uA)
+     - 3.98, 3.76
+     - 3.65, 3.44
+     - 4.40, 4.16
+
+At ff_hot the core dips to 2.9 uA in the period after the release in both
+cases before it settles, so that corner has the least margin against the
+hold-down.
+
+The tc bench at ss_cold (``signoff sim signoff/vref.toml tc --corner
+ss_cold --samples 0 -j 1``, schematic for the amplifier) gives 44.9 ppm/C,
+with 606.42, 605.82, 606.50, 607.81 and 609.22 mV at -40, -10, 27, 55 and
+85 C (code 30), against 175.6 ppm/C with the old output stage.
+
+The fix is in the circuit.
