@@ -345,4 +345,27 @@ ss_cold --samples 0 -j 1``, schematic for the amplifier) gives 44.9 ppm/C,
 with 606.42, 605.82, 606.50, 607.81 and 609.22 mV at -40, -10, 27, 55 and
 85 C (code 30), against 175.6 ppm/C with the old output stage.
 
+The strobe bench at tt (``signoff sim signoff/vref.toml strobe --corner tt
+--samples 0 -j 1``) gives strobe_recovery 0.14 mV against 2.57 mV before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - V(VO) - V(tap) at the strobe (mV)
+     - At the end of evaluate (mV)
+     - Difference (mV)
+   * - 0
+     - -53.15
+     - -53.10
+     - -0.04
+   * - 32
+     - -6.12
+     - -6.00
+     - -0.12
+   * - 63
+     - 41.19
+     - 41.34
+     - -0.14
+
 The fix is in the circuit.
