@@ -343,10 +343,12 @@ hold-down.
 The tc bench at ss_cold (``signoff sim signoff/vref.toml tc --corner
 ss_cold --samples 0 -j 1``, schematic for the amplifier) gives 44.9 ppm/C,
 with 606.42, 605.82, 606.50, 607.81 and 609.22 mV at -40, -10, 27, 55 and
-85 C (code 30), against 175.6 ppm/C with the old output stage.
+85 C (code 30), against 175.6 ppm/C with the old output stage in the CI run of
+commit 90894cb.
 
 The strobe bench at tt (``signoff sim signoff/vref.toml strobe --corner tt
---samples 0 -j 1``) gives strobe_recovery 0.14 mV against 2.57 mV before.
+--samples 0 -j 1``) gives strobe_recovery 0.14 mV, against 2.57 mV in the CI
+run of commit 90894cb.
 
 .. list-table::
    :header-rows: 1
