@@ -35,9 +35,11 @@ vt dt lt 0
 vp dp lp 0
 vpd vdd pds 0
 
-* 50 nA into VDRV from the start of late evaluate on, 18.3 us after EN, once the wake has
+* 150 nA into VDRV from the start of late evaluate on, 18.3 us after EN, once the wake has
 * settled at every corner. The output stage holds VDRV, so a charge step would be gone by the
-* recharge; a current that stays moves VDRV by a few mV.
+* recharge; a current that stays moves VDRV by a few mV. With the 1.1/8 um output device 50 nA
+* moved VDRV by only 3.3 mV at ss_cold, less than twice the 1.7 mV that the buffer's turn-on
+* puts on VDRV in every recharge of the settled loop, so the settling check refused the run.
 ikick 0 kick pwl(0 0 20.6u 0 20.601u {kick})
 vkick kick lp 0
 
@@ -55,7 +57,7 @@ set numdgt=15
 set wr_vecnames
 tran 1n 21.2u uic
 wrdata mirror_base.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)
-alterparam kick=50n
+alterparam kick=150n
 reset
 tran 1n 21.2u uic
 wrdata mirror_kick.dat v(rck) v(xdut.rec) v(lp) i(vkick) v(xdut.xmir.ga) v(xdut.xmir.gb) v(xdut.go) v(xdut.xmir.gt)
