@@ -340,6 +340,11 @@ At ff_hot the core dips to 2.9 uA in the period after the release in both
 cases before it settles, so that corner has the least margin against the
 hold-down.
 
+The startup bench at tt (``signoff sim signoff/vref.toml startup --corner tt
+--samples 0 -j 1``) starts the core in 4.94 us with EN in the recharge,
+4.39 us with EN in evaluate, 5.39 us in the search configuration and 4.99 us
+after the supply ramp, so its start_us is 5.39 us.
+
 The tc bench at ss_cold (``signoff sim signoff/vref.toml tc --corner
 ss_cold --samples 0 -j 1``, schematic for the amplifier) gives 44.9 ppm/C,
 with 606.42, 605.82, 606.50, 607.81 and 609.22 mV at -40, -10, 27, 55 and

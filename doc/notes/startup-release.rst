@@ -184,3 +184,48 @@ with the cell in place (schematic, wake bench, no threshold shift):
      - 0.405
      - 624.9
      - 0.72
+
+With the faster output stage (note on the output stage's recovery) the
+replica that holds x until the release is 3.6/8 um instead of 2.4/8 um.
+The old replica held x about 95 mV above the new device's working level at
+tt and -40 C, and after the release the loop then took the core below the
+level where 3 mV of offset holds it down. The release logic is unchanged.
+Figures of the cell with the 3.6/8 um replica (schematic for the amplifier
+and the start-up, with the npn pair, the array and the mirror extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - EN in recharge
+     - 4.94
+     - not run
+     - not run
+   * - EN in evaluate
+     - 4.39
+     - not run
+     - not run
+   * - search configuration
+     - 5.39
+     - not run
+     - not run
+   * - 10 us supply ramp
+     - 4.99
+     - not run
+     - not run
+   * - -40 C, +3 mV
+     - 3.94
+     - 4.94
+     - 5.94
+   * - -40 C, -3 mV
+     - 4.94
+     - 3.94
+     - 5.94
+
+The first four rows come from ``signoff sim signoff/vref.toml startup
+--corner CORNER --samples 0 -j 1`` and the last two from the startup_offset
+bench, which the row runs at -40 C (``signoff sim signoff/vref.toml
+startup_offset --corner CORNER --samples 0 -j 1``).
