@@ -375,4 +375,35 @@ run of commit 90894cb.
      - 41.34
      - -0.14
 
+The mirror bench at ss_cold with its old 50 nA step on VDRV gave no figure
+(``signoff sim signoff/vref.toml mirror --corner ss_cold --samples 0 -j
+1``). Its run without the step was settled, with VDRV before each recharge
+the same to 1 uV over the last ten periods. The buffer's turn-on lifts VDRV
+by 1.6 mV at the start of every recharge, and VDRV then comes back by
+1.7 mV. The faster output stage holds VDRV three times harder, so the step
+moved VDRV by only 3.3 mV and the bench's settling check (the move across
+the recharge under half the step) refused the run. The bench now steps by
+150 nA, which moves VDRV by 9.6 mV at ss_cold and 10.0 mV at ff_hot, the
+size the 50 nA step gave with the old stage at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot
+   * - copy_min
+     - 0.911
+     - 0.906
+   * - vdrv_rec_mv
+     - -0.33
+     - -0.71
+   * - step_mv
+     - 9.64
+     - 10.01
+
+These come from ``signoff sim signoff/vref.toml mirror --corner C --samples 0
+-j 1`` with the 150 nA step. The copy at ff_hot is 0.906 against the limit
+of 0.9, so it has little margin.
+
 The fix is in the circuit.
