@@ -378,13 +378,14 @@ run of commit 90894cb.
 The mirror bench at ss_cold with its old 50 nA step on VDRV gave no figure
 (``signoff sim signoff/vref.toml mirror --corner ss_cold --samples 0 -j
 1``). Its run without the step was settled, with VDRV before each recharge
-the same to 1 uV over the last ten periods. The buffer's turn-on lifts VDRV
-by 1.6 mV at the start of every recharge, and VDRV then comes back by
-1.7 mV. The faster output stage holds VDRV three times harder, so the step
-moved VDRV by only 3.3 mV and the bench's settling check (the move across
-the recharge under half the step) refused the run. The bench now steps by
-150 nA, which moves VDRV by 9.6 mV at ss_cold and 10.0 mV at ff_hot, the
-size the 50 nA step gave with the old stage at ff_hot.
+the same within 2 uV over the last nine periods. The buffer's turn-on lifts
+VDRV by 1.6 mV at the start of every recharge, and VDRV comes back by 1.5 to
+1.7 mV before the recharge ends. The faster output stage holds VDRV harder,
+so the step moved VDRV by only 3.3 mV and the bench's settling check (the
+move across the recharge under half the step) refused the run. The bench
+now steps by 150 nA, which moves VDRV by 9.6 mV at ss_cold and 10.0 mV at
+ff_hot, about the 9.61 mV that the 50 nA step gave at ff_hot with the old
+stage in the CI run of commit 90894cb.
 
 .. list-table::
    :header-rows: 1
