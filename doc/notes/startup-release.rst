@@ -202,20 +202,20 @@ and the start-up, with the npn pair, the array and the mirror extracted):
      - ff_hot
    * - EN in recharge
      - 4.94
-     - not run
-     - not run
+     - 3.94
+     - 4.94
    * - EN in evaluate
      - 4.39
-     - not run
-     - not run
+     - 3.39
+     - 4.39
    * - search configuration
      - 5.39
-     - not run
-     - not run
+     - 4.39
+     - npn stop
    * - 10 us supply ramp
      - 4.99
-     - not run
-     - not run
+     - 3.99
+     - 4.99
    * - -40 C, +3 mV
      - 3.94
      - 4.94
@@ -229,3 +229,12 @@ The first four rows come from ``signoff sim signoff/vref.toml startup
 --corner CORNER --samples 0 -j 1`` and the last two from the startup_offset
 bench, which the row runs at -40 C (``signoff sim signoff/vref.toml
 startup_offset --corner CORNER --samples 0 -j 1``).
+
+At ff_hot the search case stops at 3.109 us with a timestep too small in
+Q1's unit x0 of the extracted npn pair, at the end of a recharge while the
+clamp holds the core at 4.5 uA. The post-processing of the bench gives the
+other three cases from their own files. A hand-run copy of that case stops
+at the same instant, and with the replica at 2.4/8 um it runs through, so
+the stop follows the waveform rather than a state the start-up cannot
+leave. The ss_cold ramp case, which stalled before, now runs and gives
+3.99 us.
