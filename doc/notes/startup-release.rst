@@ -233,8 +233,9 @@ startup_offset --corner CORNER --samples 0 -j 1``).
 At ff_hot the search case stops at 3.109 us with a timestep too small in
 Q1's unit x0 of the extracted npn pair, at the end of a recharge while the
 clamp holds the core at 4.5 uA. The post-processing of the bench gives the
-other three cases from their own files. A hand-run copy of that case stops
-at the same instant, and with the replica at 2.4/8 um it runs through, so
-the stop follows the waveform rather than a state the start-up cannot
-leave. The ss_cold ramp case, which stalled before, now runs and gives
+other three cases from their own files. A hand-run copy of that case (ff,
+85 C, 1.32 V, 4 us) stops at the same instant, and with the replica at
+2.4/8 um it runs through to 4 us. The core carries several uA at the stop,
+so we take it for a simulator stall on this waveform, not a state that
+holds the core down, but the case has not yet run to its end. The ss_cold ramp case, which stalled before, now runs and gives
 3.99 us.
