@@ -412,4 +412,6 @@ These come from ``signoff sim signoff/vref.toml mirror --corner C --samples 0
 -j 1`` with the 150 nA step. The copy at ff_hot is 0.906 against the limit
 of 0.9, so it has little margin.
 
-The fix is in the circuit.
+The fix is in the circuit, with the x replica at 3.6/8 um. The startup row
+has no figure at ff_hot yet, because its search case stops in the npn pair,
+and the loop and wake benches have not been run with the new replica.
