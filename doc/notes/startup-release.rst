@@ -184,3 +184,58 @@ with the cell in place (schematic, wake bench, no threshold shift):
      - 0.405
      - 624.9
      - 0.72
+
+With the faster output stage (note on the output stage's recovery) the
+replica that holds x until the release is 3.6/8 um instead of 2.4/8 um.
+The old replica held x about 95 mV above the new device's working level at
+tt and -40 C, and after the release the loop then took the core below the
+level where 3 mV of offset holds it down. The release logic is unchanged.
+Figures of the cell with the 3.6/8 um replica (schematic for the amplifier
+and the start-up, with the npn pair, the array and the mirror extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case (us)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - EN in recharge
+     - 4.94
+     - 3.94
+     - 4.94
+   * - EN in evaluate
+     - 4.39
+     - 3.39
+     - 4.39
+   * - search configuration
+     - 5.39
+     - 4.39
+     - npn stop
+   * - 10 us supply ramp
+     - 4.99
+     - 3.99
+     - 4.99
+   * - -40 C, +3 mV
+     - 3.94
+     - 4.94
+     - 5.94
+   * - -40 C, -3 mV
+     - 4.94
+     - 3.94
+     - 5.94
+
+The first four rows come from ``signoff sim signoff/vref.toml startup
+--corner CORNER --samples 0 -j 1`` and the last two from the startup_offset
+bench, which the row runs at -40 C (``signoff sim signoff/vref.toml
+startup_offset --corner CORNER --samples 0 -j 1``).
+
+At ff_hot the search case stops at 3.109 us with a timestep too small in
+Q1's unit x0 of the extracted npn pair, at the end of a recharge while the
+clamp holds the core at 4.5 uA. The post-processing of the bench gives the
+other three cases from their own files. A hand-run copy of that case (ff,
+85 C, 1.32 V, 4 us) stops at the same instant, and with the replica at
+2.4/8 um it runs through to 4 us. The core carries several uA at the stop,
+so we take it for a simulator stall on this waveform, not a state that
+holds the core down, but the case has not yet run to its end. The ss_cold ramp case, which stalled before, now runs and gives
+3.99 us.
