@@ -71,16 +71,16 @@ XNCT3 cut_n cut_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.
 XPCT3 cut_n cut_ramp VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ long, little crowbar current on the slow ramp
 
 * late window
-* In normal use LATE ends once a third ramp, started on CLK's rise, crosses its threshold, so
-* the integration does not grow with the clock period. At 1 MHz the ramp runs past RCK's rise
-* at tt, ss_cold and ff_hot, and at 0.5 MHz it holds the window near 525 ns at tt, where the
-* full 900 ns took the loop's slowest mode below m = -1. It is fastest at ff and -40 C, where
-* the loop's gain is highest, and cuts the 1 MHz window there to about 330 ns at 1.32 V.
+* In normal use LATE also ends once a third ramp, started on CLK's rise, crosses its threshold,
+* so the integration does not double at a 0.5 MHz clock, where 900 ns of it took the loop's
+* slowest mode below m = -1. At 1 MHz the ramp runs past RCK's rise at tt, ss_cold and ff_hot.
+* It is fastest at -40 C, where it cuts the 1 MHz window to 340 ns at ff and 1.32 V and to
+* 368 ns at tt and 1.32 V. In search the cut ramp above always ends LATE first.
 XPWN1 window_feed en_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ minimum, off in power-down
-XPWN2 window_ramp clk_n window_feed VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starved pull-up, half the hold ramp's current for half the ramp charge
+XPWN2 window_ramp clk_n window_feed VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starved pull-up, half the hold ramp's current
 XNWN1 window_ramp clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ quick reset of the ramp
 XNWN2 window_ramp en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ holds the ramp low in power-down
-XCWN1 VSS window_ramp VSS VSS sg13_lv_nmos w=4u l=4.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ 17.6 um2 of gate, about 525 ns at tt and 500 ns at ss_cold
+XCWN1 VSS window_ramp VSS VSS sg13_lv_nmos w=4u l=4.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ 17.6 um2 of gate, 537 ns at tt, 507 ns at ss_cold, 550 ns at ff_hot
 XNWN3 window_n window_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ long, little crowbar current on the slow ramp
 XPWN3 window_n window_ramp VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ long, little crowbar current on the slow ramp
 
