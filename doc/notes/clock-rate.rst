@@ -1,0 +1,258 @@
+Wake at a 0.5 MHz clock
+=======================
+
+The amplifier integrates VA - VB only while LATE is high. LATE was the AND of
+CLK and evaluate, so it ran from CLK's rise to RCK's rise, which is 450 ns of
+every period at 1 MHz. The clock_rate bench wakes the macro at 1 MHz, powers
+it down and wakes it again with both clocks at 0.5 MHz and every time in the
+period doubled, and the clock_rate row asks for VREF within 1 mV between the
+two wakes at tt.
+
+Failure
+-------
+
+The row had no figure in the CI run of commit 90894cb, because the 0.5 MHz
+wake did not settle. In the run of the note on the comparator inputs
+(``signoff sim signoff/vref.toml clock_rate --corner tt --samples 0``, npn
+pair, array and mirror extracted) the 1 MHz wake ended on code 36 at
+609.48 mV, and in normal use the 0.5 MHz wake alternated between 639.9 and
+527.2 mV every other period, so the bench's post refused it as unsettled.
+
+Cause
+-----
+
+At 0.5 MHz LATE lasts 900 ns instead of 450 ns. The phase margin of
+54.1 degrees at tt in the datasheet is m = -0.17 for the loop's slowest mode,
+and with the integration time doubled the
+loop's formula puts m between -1.1 and -1.2, so the loop settles into a
+period-two cycle. SEARCH is low by then and the comparator does not strobe,
+so the cycle lies in the loop and not in the comparator or the tap.
+
+Fix
+---
+
+LATE now also ends when a third ramp in vref_phase, started on CLK's rise,
+crosses its threshold, so it is a NAND4 of CLK, evaluate, the search cut and
+the new window. The ramp is a starved pull-up (0.15/40 um, half the hold
+ramp's current) into 17.6 um2 of NMOS gate, reset on CLK's fall and held at
+ground in power-down. The gates that made the NAND3's third input from
+SEARCH and the cut (XNCT4/XPCT4, XNCT5/6 and XPCT5/6) are gone, because the
+cut ramp is held at ground outside search, so cut_n alone carries the cut.
+
+The window was measured in hand-run decks of the phase bench's circuit
+(the phase cell from its schematic, clocks through kit inverters, 300 fF on
+every output), with 1 MHz clocks for eight periods and 0.5 MHz clocks after
+them and SEARCH high in one period of each. The table gives LATE's length
+from its rise to its fall at mid-supply. In search the cut ramp always ends
+LATE before the window does, so the search is as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Normal, 1 MHz (ns)
+     - Normal, 0.5 MHz (ns)
+     - Search, 1 MHz (ns)
+     - Search, 0.5 MHz (ns)
+   * - tt
+     - 450
+     - 538
+     - 450
+     - 460
+   * - ss_cold
+     - 450
+     - 512
+     - 436
+     - 436
+   * - ff_hot
+     - 450
+     - 550
+     - 450
+     - 492
+   * - ff, -40 C, 1.08 V
+     - 398
+     - 398
+     - 331
+     - 331
+   * - ff, -40 C, 1.32 V
+     - 340
+     - 340
+     - 291
+     - 291
+   * - tt, -40 C, 1.32 V
+     - 368
+     - 368
+     - 311
+     - 311
+   * - ff, 85 C, 1.08 V
+     - 450
+     - 648
+     - 450
+     - 572
+   * - tt, 85 C, 1.08 V
+     - 450
+     - 751
+     - 450
+     - 651
+   * - ss, 85 C, 1.32 V
+     - 450
+     - 686
+     - 450
+     - 595
+   * - ss, 85 C, 1.08 V
+     - 450
+     - 880
+     - 450
+     - 760
+
+At tt, ss_cold and ff_hot the window ends after RCK's rise at 1 MHz (the ramp
+crosses 501 ns after CLK's rise at ss_cold and not before CLK's fall at the
+other two), so LATE and the loop are as before at the three sign-off corners.
+A starved MOS ramp is fastest at -40 C, and there it cuts the 1 MHz window to
+340 to 398 ns. At 85 C and slow process it barely cuts the 0.5 MHz window
+(880 ns at ss, 85 C, 1.08 V). No ramp size can keep 450 ns at 1 MHz at every
+point and cut the 0.5 MHz window at every point, because the ramp's spread
+over the ends is 2.6 to 1.
+
+Results
+-------
+
+Unless a row says otherwise, the figures are from ``signoff sim
+signoff/vref.toml BENCH --corner C --samples 0 -j 1`` on commit 728fa53, with
+the npn pair, the array and the mirror extracted and every other cell from its
+schematic.
+
+The phase bench meets its rows and prints no wrong level at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dead_ns
+     - 10.08
+     - 11.60
+     - 10.00
+   * - late_lead_ns
+     - 10.11
+     - 11.63
+     - 10.01
+   * - hold_lead_ns
+     - 10.12
+     - 11.65
+     - 10.02
+   * - logic_errors
+     - 0
+     - 0
+     - 0
+   * - idd_na (one period, every output switching)
+     - 3875
+     - 3135
+     - 5297
+
+The clock_rate bench at tt now settles at both rates, and the row has a
+figure, but it is missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 MHz
+     - 0.5 MHz
+   * - Code
+     - 36
+     - 35
+   * - VREF (mV)
+     - 609.24
+     - 599.24
+   * - Mirror error after the search (%)
+     - +0.024
+     - -0.476
+   * - Spread of the last eight period averages of VREF (mV)
+     - 0.005
+     - 0.013
+   * - Ripple (mV)
+     - 0.93
+     - 1.74
+   * - Supply current (uA)
+     - 16.78
+     - 16.16
+   * - dvref_mv
+     - -10.00
+     -
+
+The wake bench at tt gives VREF 609.26 mV on code 36, a mirror error of
+0.024%, 14.7 us to settle, hold_offset -0.38 mV and 16.78 uA, and every row
+of the bench is met at tt. The ripple at 85 C is 1.39 mV, and VREF at the ends
+is 608.14 mV (-40 C, 1.08 V), 601.14 mV (-40 C, 1.32 V), 620.46 mV (85 C,
+1.08 V) and 611.73 mV (85 C, 1.32 V). The -40 C, 1.08 V point stopped in an
+npn13G2 in the CI run of commit 90894cb and now runs to its end. VREF, the
+code and the mirror error at tt are those of the CI run, but the supply
+current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
+inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
+still just below the inverter's threshold when CLK falls.
+
+Remaining difference at 0.5 MHz
+-------------------------------
+
+The clock_rate run's record shows where the 10 mV comes from. The figures
+below are from the last period of each wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 MHz
+     - 0.5 MHz
+   * - LATE, from the start of evaluate (ns)
+     - 450 to 900
+     - 900 to 1440
+   * - VA - VB at LATE's rise (mV)
+     - +2.49
+     - +1.07
+   * - VA - VB averaged over LATE (mV)
+     - -0.37
+     - +0.35
+   * - I(VB) averaged over LATE (uA)
+     - 3.872
+     - 3.844
+   * - I(VB) at LATE's fall (uA)
+     - 3.894
+     - 3.838
+   * - I(VB) at the end of evaluate (uA)
+     - 3.894
+     - 3.826
+   * - I(VO) / I(VB) at the end of evaluate
+     - 0.99678
+     - 0.99317
+
+At 1 MHz LATE rises 450 ns into evaluate, while the core is still recovering
+from the recharge. I(VB) is then 3% below its value at the end of the period
+and VB lags VA by 2.5 mV, so the integrator takes the recovery as an error and
+the loop settles with the current still rising through LATE. At 0.5 MHz LATE
+rises 900 ns into evaluate, when the core has recovered, and the loop
+settles 0.7% lower on the current averaged over LATE. After the window the
+current falls for another 360 ns while C_hold still tracks VO, which is a
+further 0.3%. The search at 0.5 MHz ends one code lower, and the ratio of O
+to B falls by 0.36%, most of which is that one LSB (0.21% at tt). I(VO) at
+the end of evaluate is then 2.1% lower at 0.5 MHz, and VREF, which C_hold
+takes from VO over the hold window, 1.6% lower, the 10 mV of the row.
+
+Both parts come from where LATE sits in evaluate, not from its length. A
+window of fixed length from CLK's rise, or an integration gain that scales
+with the clock, makes the 0.5 MHz loop stable, but it still integrates a
+settled core at 0.5 MHz and a recovering one at 1 MHz. Meeting 1 mV (0.17%)
+needs either a core and mirror that have recovered from the recharge before
+CLK's rise at 1 MHz, or a late window, and a hold window, placed at a fixed
+time from the start of evaluate, whatever the clock.
+
+Status
+------
+
+The 0.5 MHz wake now settles, and the clock_rate row has a figure of
+-10.0 mV against 1 mV at tt, so the row stays on the pending list. The
+1 MHz behaviour is unchanged at tt, ss_cold and ff_hot, and at -40 C the
+window shortens LATE at 1 MHz. The wakes at the -40 C ends of ss_cold and
+ff_hot have not been run with it.
