@@ -194,6 +194,9 @@ current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
 inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
 still just below the inverter's threshold when CLK falls.
 
+The loop bench at tt gives m_normal -0.006 and m_search -0.320, so pm
+48.7 degrees against 45 (47.3 degrees in the CI run of commit 90894cb).
+
 Remaining difference at 0.5 MHz
 -------------------------------
 
@@ -248,6 +251,53 @@ needs either a core and mirror that have recovered from the recharge before
 CLK's rise at 1 MHz, or a late window, and a hold window, placed at a fixed
 time from the start of evaluate, whatever the clock.
 
+Attempts
+--------
+
+The faster output stage of the note on the output stage's recovery (xno
+1.1/8 um, xpd 0.67/2 um), which is held back for the start-up at -40 C, was
+tried with the window in a hand-run copy of the clock_rate deck at tt
+(ngspice -b, the deck and cells that signoff wrote for the run above, with
+the two devices changed, post-processed with ``python3 -m artful.clock_rate``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1 MHz
+     - 0.5 MHz
+   * - Code
+     - 36
+     - 35
+   * - VREF (mV)
+     - 605.69
+     - 602.86
+   * - Mirror error after the search (%)
+     - -0.071
+     - -0.552
+   * - VA - VB at LATE's rise (mV)
+     - +0.36
+     - +0.22
+   * - I(VB) averaged over LATE (uA)
+     - 3.861
+     - 3.863
+   * - I(VO) / I(VB) at the end of evaluate
+     - 0.99701
+     - 0.99300
+   * - Supply current (uA)
+     - 18.65
+     - 17.90
+   * - dvref_mv
+     - -2.84
+     -
+
+With VDRV recovered before CLK's rise, the loop settles on the same current
+at both rates (within 0.07%), which confirms the cause above. What is left is
+the ratio of O to B, 0.40% lower at 0.5 MHz, of which one LSB is the search
+ending on code 35. The strobe comes 900 ns into evaluate at 0.5 MHz against
+450 ns at 1 MHz, so the search compares the branches at another point of
+their recovery.
+
 Status
 ------
 
@@ -255,4 +305,6 @@ The 0.5 MHz wake now settles, and the clock_rate row has a figure of
 -10.0 mV against 1 mV at tt, so the row stays on the pending list. The
 1 MHz behaviour is unchanged at tt, ss_cold and ff_hot, and at -40 C the
 window shortens LATE at 1 MHz. The wakes at the -40 C ends of ss_cold and
-ff_hot have not been run with it.
+ff_hot have not been run with it. With the faster output stage as well the
+row comes to -2.84 mV, so that stage, once the start-up passes with it, is the
+next step, and the search's code at 0.5 MHz the one after.
