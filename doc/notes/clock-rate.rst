@@ -196,6 +196,9 @@ still just below the inverter's threshold when CLK falls.
 
 The loop bench at tt gives m_normal -0.006 and m_search -0.320, so pm
 48.7 degrees against 45 (47.3 degrees in the CI run of commit 90894cb).
+The strobe bench at tt gives exactly the figures of the note on the comparator
+inputs (1.06, -0.33 and -2.57 mV at codes 0, 32 and 63), so the search's late
+window is unchanged.
 
 Remaining difference at 0.5 MHz
 -------------------------------
@@ -295,8 +298,8 @@ With VDRV recovered before CLK's rise, the loop settles on the same current
 at both rates (within 0.07%), which confirms the cause above. What is left is
 the ratio of O to B, 0.40% lower at 0.5 MHz, of which one LSB is the search
 ending on code 35. The strobe comes 900 ns into evaluate at 0.5 MHz against
-450 ns at 1 MHz, so the search compares the branches at another point of
-their recovery.
+450 ns at 1 MHz, so the search most likely compares the branches at another
+point of their recovery.
 
 Status
 ------
