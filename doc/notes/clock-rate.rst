@@ -192,7 +192,16 @@ npn13G2 in the CI run of commit 90894cb and now runs to its end. VREF, the
 code and the mirror error at tt are those of the CI run, but the supply
 current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
 inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
-still just below the inverter's threshold when CLK falls.
+still just below the inverter's threshold when CLK falls. The hand-run window
+deck at tt draws 3.88 uA in the phase cell against 3.52 uA with the cell
+before the window. With the window's inverter at L = 4 um instead of 1 um it
+draws 3.71 uA, but the 0.5 MHz window grows to 585 ns at tt and 545 ns at
+ss_cold, so that change is not in the circuit.
+
+At tt, -40 C and 1.32 V, where the window cuts LATE to 368 ns at 1 MHz, a
+hand-run copy of the wake bench's deck with the phase cell before the window
+gives 602.00 mV, 13.7 us to settle and 16.93 uA, against 601.14 mV, 14.7 us
+and 17.55 uA with it.
 
 The loop bench at tt gives m_normal -0.006 and m_search -0.320, so pm
 48.7 degrees against 45 (47.3 degrees in the CI run of commit 90894cb).
