@@ -23,9 +23,8 @@ Cause
 
 At 0.5 MHz LATE lasts 900 ns instead of 450 ns. The phase margin of
 54.1 degrees at tt in the datasheet is m = -0.17 for the loop's slowest mode,
-and with the integration time doubled the
-loop's formula puts m between -1.1 and -1.2, so the loop settles into a
-period-two cycle. SEARCH is low by then and the comparator does not strobe,
+and with the integration time doubled the loop's formula puts m between -1.1
+and -1.2, so the loop settles into a period-two cycle. SEARCH is low by then and the comparator does not strobe,
 so the cycle lies in the loop and not in the comparator or the tap.
 
 Fix
@@ -118,11 +117,11 @@ Results
 -------
 
 Unless a row says otherwise, the figures are from ``signoff sim
-signoff/vref.toml BENCH --corner C --samples 0 -j 1`` on commit 728fa53, with
-the npn pair, the array and the mirror extracted and every other cell from its
-schematic.
+signoff/vref.toml BENCH --corner C --samples 0 -j 1`` on commits b103e3f to
+1f09bab, which hold the same circuit, with the npn pair, the array and the
+mirror extracted and every other cell from its schematic.
 
-The phase bench meets its rows and prints no wrong level at every corner.
+The phase bench meets its rows and prints no wrong level at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +187,8 @@ The wake bench at tt gives VREF 609.26 mV on code 36, a mirror error of
 of the bench is met at tt. The ripple at 85 C is 1.39 mV, and VREF at the ends
 is 608.14 mV (-40 C, 1.08 V), 601.14 mV (-40 C, 1.32 V), 620.46 mV (85 C,
 1.08 V) and 611.73 mV (85 C, 1.32 V). The -40 C, 1.08 V point stopped in an
-npn13G2 in the CI run of commit 90894cb and now runs to its end. VREF, the
-code and the mirror error at tt are those of the CI run, but the supply
+npn13G2 in the CI run of commit 90894cb and now runs to its end. VREF and
+the mirror error at tt are those of the CI run (609.2 mV, 0.02%), but the supply
 current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
 inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
 still just below the inverter's threshold when CLK falls. The hand-run window
@@ -255,7 +254,8 @@ to B falls by 0.36%, most of which is that one LSB (0.21% at tt). I(VO) at
 the end of evaluate is then 2.1% lower at 0.5 MHz, and VREF, which C_hold
 takes from VO over the hold window, 1.6% lower, the 10 mV of the row.
 
-Both parts come from where LATE sits in evaluate, not from its length. A
+The first two parts come from where LATE sits in evaluate, not from its
+length. A
 window of fixed length from CLK's rise, or an integration gain that scales
 with the clock, makes the 0.5 MHz loop stable, but it still integrates a
 settled core at 0.5 MHz and a recovering one at 1 MHz. Meeting 1 mV (0.17%)
