@@ -69,32 +69,22 @@ XNCT2 cut_ramp search_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p 
 XCCT1 VSS cut_ramp VSS VSS sg13_lv_nmos w=4u l=8.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u                    $ 34 um2 of gate, 329 ns at ff, -40 C, 1.08 V and past RCK at ff, 85 C, 1.32 V
 XNCT3 cut_n cut_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u               $ long, little crowbar current on the slow ramp
 XPCT3 cut_n cut_ramp VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u                $ long, little crowbar current on the slow ramp
-
-* late window
-* In normal use LATE also ends once a third ramp, started on CLK's rise, crosses its threshold,
-* so the integration does not double at a 0.5 MHz clock, where 900 ns of it took the loop's
-* slowest mode below m = -1. At 1 MHz the ramp runs past RCK's rise at tt, ss_cold and ff_hot.
-* It is fastest at -40 C, where it cuts the 1 MHz window to 340 ns at ff and 1.32 V and to
-* 368 ns at tt and 1.32 V. In search the cut ramp above always ends LATE first.
-XPWN1 window_feed en_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ minimum, off in power-down
-XPWN2 window_ramp clk_n window_feed VDD sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ starved pull-up, half the hold ramp's current
-XNWN1 window_ramp clk_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ quick reset of the ramp
-XNWN2 window_ramp en_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ holds the ramp low in power-down
-XCWN1 VSS window_ramp VSS VSS sg13_lv_nmos w=4u l=4.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 $ 17.6 um2 of gate, 537 ns at tt, 507 ns at ss_cold, 550 ns at ff_hot
-XNWN3 window_n window_ramp VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u         $ long, little crowbar current on the slow ramp
-XPWN3 window_n window_ramp VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u          $ long, little crowbar current on the slow ramp
+XNCT4 cut cut_n VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u                 $ minimum, one gate load
+XPCT4 cut cut_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u                  $ minimum, one gate load
+XNCT5 late_open_stack SEARCH VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u     $ series pair, twice the width
+XNCT6 late_open cut late_open_stack VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ series pair, twice the width
+XPCT5 late_open SEARCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ one gate load
+XPCT6 late_open cut VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u              $ one gate load
 
 * late and hold enables
 XNSN search_n SEARCH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u          $ minimum, light input load
 XPSN search_n SEARCH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u           $ minimum, light input load
-XNLTA late_stack CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u            $ series four, four times the width
-XNLTC late_stack2 cut_n late_stack VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ series four, four times the width
-XNLTD late_stack3 window_n late_stack2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ series four, four times the width
-XNLTB late_core_n evaluate late_stack3 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ series four, four times the width
-XPLTA late_core_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ matches the NAND4 pull-down
-XPLTB late_core_n evaluate VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND4 pull-down
-XPLTC late_core_n cut_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ matches the NAND4 pull-down
-XPLTD late_core_n window_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND4 pull-down
+XNLTA late_stack CLK VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u          $ series three, three times the width
+XNLTC late_stack2 late_open late_stack VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
+XNLTB late_core_n evaluate late_stack2 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
+XPLTA late_core_n CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ matches the NAND3 pull-down
+XPLTB late_core_n evaluate VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u     $ matches the NAND3 pull-down
+XPLTC late_core_n late_open VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ matches the NAND3 pull-down
 XNHDA hold_stack1 hold_start VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u         $ series three, three times the width
 XNHDB hold_stack2 search_n hold_stack1 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
 XNHDC hold_core_n evaluate hold_stack2 VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u $ series three, three times the width
