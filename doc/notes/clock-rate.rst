@@ -30,20 +30,33 @@ so the cycle lies in the loop and not in the comparator or the tap.
 Fix
 ---
 
-LATE now also ends when a third ramp in vref_phase, started on CLK's rise,
-crosses its threshold, so it is a NAND4 of CLK, evaluate, the search cut and
-the new window. The ramp is a starved pull-up (0.15/40 um, half the hold
+No fix is in the circuit yet, and the phase cell is the one before the
+attempts below. The attempts show that the 0.5 MHz loop is easily made
+stable, but that VREF then still depends on where LATE and the hold window sit
+in evaluate. A fix needs VDRV and the core recovered from the recharge before
+CLK's rise at 1 MHz (the faster output stage does most of that), and the
+search's decision taken at the same point of that recovery at both rates.
+
+Attempts
+--------
+
+Late window of fixed length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first attempt LATE also ended when a third ramp in vref_phase,
+started on CLK's rise, crossed its threshold, as a NAND4 of CLK, evaluate,
+the search cut and the new window. The ramp was a starved pull-up (0.15/40 um, half the hold
 ramp's current) into 17.6 um2 of NMOS gate, reset on CLK's fall and held at
 ground in power-down. The gates that made the NAND3's third input from
-SEARCH and the cut (XNCT4/XPCT4, XNCT5/6 and XPCT5/6) are gone, because the
-cut ramp is held at ground outside search, so cut_n alone carries the cut.
+SEARCH and the cut (XNCT4/XPCT4, XNCT5/6 and XPCT5/6) were removed, because
+the cut ramp is held at ground outside search, so cut_n alone carries the cut.
 
 The window was measured in hand-run decks of the phase bench's circuit
 (the phase cell from its schematic, clocks through kit inverters, 300 fF on
 every output), with 1 MHz clocks for eight periods and 0.5 MHz clocks after
 them and SEARCH high in one period of each. The table gives LATE's length
 from its rise to its fall at mid-supply. In search the cut ramp always ends
-LATE before the window does, so the search is as before.
+LATE before the window does, so the search was as before.
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +119,19 @@ LATE before the window does, so the search is as before.
 
 At tt, ss_cold and ff_hot the window ends after RCK's rise at 1 MHz (the ramp
 crosses 501 ns after CLK's rise at ss_cold and not before CLK's fall at the
-other two), so LATE and the loop are as before at the three sign-off corners.
+other two), so LATE is as before at the three sign-off corners.
 A starved MOS ramp is fastest at -40 C, and there it cuts the 1 MHz window to
-340 to 398 ns. At 85 C and slow process it barely cuts the 0.5 MHz window
+340 to 398 ns at 1 MHz. At 85 C and slow process it barely cuts the 0.5 MHz window
 (880 ns at ss, 85 C, 1.08 V). No ramp size can keep 450 ns at 1 MHz at every
 point and cut the 0.5 MHz window at every point, because the ramp's spread
 over the ends is 2.6 to 1.
 
-Results
--------
+Runs of the late window
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Unless a row says otherwise, the figures are from ``signoff sim
 signoff/vref.toml BENCH --corner C --samples 0 -j 1`` on commits b103e3f to
-1f09bab, which hold the same circuit, with the npn pair, the array and the
+1f09bab, which hold the window, with the npn pair, the array and the
 mirror extracted and every other cell from its schematic.
 
 The phase bench meets its rows and prints no wrong level at any corner.
@@ -151,7 +164,7 @@ The phase bench meets its rows and prints no wrong level at any corner.
      - 3135
      - 5297
 
-The clock_rate bench at tt now settles at both rates, and the row has a
+The clock_rate bench at tt settles at both rates, and the row has a
 figure, but it is missed.
 
 .. list-table::
@@ -187,7 +200,7 @@ The wake bench at tt gives VREF 609.26 mV on code 36, a mirror error of
 of the bench is met at tt. The ripple at 85 C is 1.39 mV, and VREF at the ends
 is 608.14 mV (-40 C, 1.08 V), 601.14 mV (-40 C, 1.32 V), 620.46 mV (85 C,
 1.08 V) and 611.73 mV (85 C, 1.32 V). The -40 C, 1.08 V point stopped in an
-npn13G2 in the CI run of commit 90894cb and now runs to its end. VREF and
+npn13G2 in the CI run of commit 90894cb and runs to its end here. VREF and
 the mirror error at tt are those of the CI run (609.2 mV, 0.02%), but the supply
 current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
 inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
@@ -202,14 +215,32 @@ hand-run copy of the wake bench's deck with the phase cell before the window
 gives 602.00 mV, 13.7 us to settle and 16.93 uA, against 601.14 mV, 14.7 us
 and 17.55 uA with it.
 
-The loop bench at tt gives m_normal -0.006 and m_search -0.320, so pm
-48.7 degrees against 45 (47.3 degrees in the CI run of commit 90894cb).
+The loop bench gives pm 48.7 degrees at tt (m_normal -0.006, m_search
+-0.320) and 56.3 degrees at ff_hot (m_normal -0.023, m_search -0.111),
+against 47.3 and 55.7 degrees in the CI run of commit 90894cb. A hand-run copy
+of the tt loop deck with the phase cell before the window gives m_search
+-0.357 and pm 47.3 degrees, so the window moved the search loop at tt, though
+LATE in search lasts 450 ns with and without it in the phase decks. We have
+not found why. One candidate is that at tt the cut ramp is close to its
+threshold at RCK's rise (it crosses 460 ns after CLK's rise at 0.5 MHz), and
+cut_n went straight into the NAND4 instead of through an inverter and a
+NAND2.
+
+The window fails at ff, -40 C and 1.32 V, where it cuts LATE to 340 ns at
+1 MHz. ``signoff sim signoff/vref.toml wake --corner ff_hot --at temp=-40 --at
+vdd=1.32 --samples 0 -j 1`` gives no VREF figure there, because VREF moves
+0.09% between the last two periods, and the period averages of I(VB) wander
+between 3.93 and 4.04 uA to the end of the run. A hand-run copy of that deck
+with the phase cell before the window settles at 601.10 mV in 15.7 us, as in
+the CI run, so the window made the vref_ends row worse at ff_hot, and it was
+taken out of the circuit.
 The strobe bench at tt gives exactly the figures of the note on the comparator
 inputs (1.06, -0.33 and -2.57 mV at codes 0, 32 and 63), so the search's late
 window is unchanged.
 
 Remaining difference at 0.5 MHz
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 
 The clock_rate run's record shows where the 10 mV comes from. The figures
 below are from the last period of each wake.
@@ -263,8 +294,9 @@ needs either a core and mirror that have recovered from the recharge before
 CLK's rise at 1 MHz, or a late window, and a hold window, placed at a fixed
 time from the start of evaluate, whatever the clock.
 
-Attempts
---------
+Late window with the faster output stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 
 The faster output stage of the note on the output stage's recovery (xno
 1.1/8 um, xpd 0.67/2 um), which is held back for the start-up at -40 C, was
@@ -313,10 +345,11 @@ point of their recovery.
 Status
 ------
 
-The 0.5 MHz wake now settles, and the clock_rate row has a figure of
--10.0 mV against 1 mV at tt, so the row stays on the pending list. The
-1 MHz behaviour is unchanged at tt, ss_cold and ff_hot, and at -40 C the
-window shortens LATE at 1 MHz. The wakes at the -40 C ends of ss_cold and
-ff_hot have not been run with it. With the faster output stage as well the
-row comes to -2.84 mV, so that stage, once the start-up passes with it, is the
-next step, and the search's code at 0.5 MHz the one after.
+The phase cell is back to the one before the window, so the clock_rate row
+again has no figure and stays on the pending list. With the window the
+0.5 MHz wake settled and the row gave -10.0 mV at tt, and with the faster
+output stage as well -2.84 mV, but the window left the wake at ff, -40 C and
+1.32 V unsettled. A ramp sized to keep 450 ns there would barely cut the
+0.5 MHz window at tt, where the loop then has too little margin, so a late
+window placed from the start of evaluate, with VDRV recovered by the faster
+output stage, is the next thing to try.
