@@ -349,7 +349,8 @@ The phase cell is back to the one before the window, so the clock_rate row
 again has no figure and stays on the pending list. With the window the
 0.5 MHz wake settled and the row gave -10.0 mV at tt, and with the faster
 output stage as well -2.84 mV, but the window left the wake at ff, -40 C and
-1.32 V unsettled. A ramp sized to keep 450 ns there would barely cut the
-0.5 MHz window at tt, where the loop then has too little margin, so a late
-window placed from the start of evaluate, with VDRV recovered by the faster
-output stage, is the next thing to try.
+1.32 V unsettled. A ramp large enough to keep 450 ns there would give about
+710 ns at 0.5 MHz at tt and about 1160 ns at ss, 85 C, 1.08 V, scaled from
+the table, so it would no longer cut the window at 85 C. A late window placed
+from the start of evaluate, with VDRV recovered by the faster output stage,
+is the next thing to try.
