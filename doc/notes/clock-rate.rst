@@ -236,7 +236,7 @@ the CI run, so the window made the vref_ends row worse at ff_hot, and it was
 taken out of the circuit.
 The strobe bench at tt gives exactly the figures of the note on the comparator
 inputs (1.06, -0.33 and -2.57 mV at codes 0, 32 and 63), so the search's late
-window is unchanged.
+window was unchanged.
 
 Remaining difference at 0.5 MHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
