@@ -24,8 +24,9 @@ Cause
 At 0.5 MHz LATE lasts 900 ns instead of 450 ns. The phase margin of
 54.1 degrees at tt in the datasheet is m = -0.17 for the loop's slowest mode,
 and with the integration time doubled the loop's formula puts m between -1.1
-and -1.2, so the loop settles into a period-two cycle. SEARCH is low by then and the comparator does not strobe,
-so the cycle lies in the loop and not in the comparator or the tap.
+and -1.2, so the loop settles into a period-two cycle. SEARCH is low by then
+and the comparator does not strobe, so the cycle lies in the loop and not in
+the comparator or the tap.
 
 Fix
 ---
@@ -45,8 +46,8 @@ Late window of fixed length
 
 In the first attempt LATE also ended when a third ramp in vref_phase,
 started on CLK's rise, crossed its threshold, as a NAND4 of CLK, evaluate,
-the search cut and the new window. The ramp was a starved pull-up (0.15/40 um, half the hold
-ramp's current) into 17.6 um2 of NMOS gate, reset on CLK's fall and held at
+the search cut and the new window. The ramp was a starved pull-up
+(0.15/40 um, half the hold ramp's current) into 17.6 um2 of NMOS gate, reset on CLK's fall and held at
 ground in power-down. The gates that made the NAND3's third input from
 SEARCH and the cut (XNCT4/XPCT4, XNCT5/6 and XPCT5/6) were removed, because
 the cut ramp is held at ground outside search, so cut_n alone carries the cut.
@@ -121,7 +122,7 @@ At tt, ss_cold and ff_hot the window ends after RCK's rise at 1 MHz (the ramp
 crosses 501 ns after CLK's rise at ss_cold and not before CLK's fall at the
 other two), so LATE is as before at the three sign-off corners.
 A starved MOS ramp is fastest at -40 C, and there it cuts the 1 MHz window to
-340 to 398 ns at 1 MHz. At 85 C and slow process it barely cuts the 0.5 MHz window
+340 to 398 ns. At 85 C and slow process it barely cuts the 0.5 MHz window
 (880 ns at ss, 85 C, 1.08 V). No ramp size can keep 450 ns at 1 MHz at every
 point and cut the 0.5 MHz window at every point, because the ramp's spread
 over the ends is 2.6 to 1.
@@ -201,8 +202,8 @@ of the bench is met at tt. The ripple at 85 C is 1.39 mV, and VREF at the ends
 is 608.14 mV (-40 C, 1.08 V), 601.14 mV (-40 C, 1.32 V), 620.46 mV (85 C,
 1.08 V) and 611.73 mV (85 C, 1.32 V). The -40 C, 1.08 V point stopped in an
 npn13G2 in the CI run of commit 90894cb and runs to its end here. VREF and
-the mirror error at tt are those of the CI run (609.2 mV, 0.02%), but the supply
-current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
+the mirror error at tt are those of the CI run (609.2 mV, 0.02%), but the
+supply current is 0.34 uA higher (16.44 uA there). That is the window ramp and its
 inverter. The ramp charges 17.6 um2 of gate every period, and at tt it is
 still just below the inverter's threshold when CLK falls. The hand-run window
 deck at tt draws 3.88 uA in the phase cell against 3.52 uA with the cell
@@ -286,10 +287,10 @@ the end of evaluate is then 2.1% lower at 0.5 MHz, and VREF, which C_hold
 takes from VO over the hold window, 1.6% lower, the 10 mV of the row.
 
 The first two parts come from where LATE sits in evaluate, not from its
-length. A
-window of fixed length from CLK's rise, or an integration gain that scales
-with the clock, makes the 0.5 MHz loop stable, but it still integrates a
-settled core at 0.5 MHz and a recovering one at 1 MHz. Meeting 1 mV (0.17%)
+length. A window of fixed length from CLK's rise makes the 0.5 MHz loop
+stable, and so would an integration gain that scales with the clock, but
+either still integrates a settled core at 0.5 MHz and a recovering one at
+1 MHz. Meeting 1 mV (0.17%)
 needs either a core and mirror that have recovered from the recharge before
 CLK's rise at 1 MHz, or a late window, and a hold window, placed at a fixed
 time from the start of evaluate, whatever the clock.
