@@ -234,7 +234,9 @@ vdd=1.32 --samples 0 -j 1`` gives no VREF figure there, because VREF moves
 between 3.93 and 4.04 uA to the end of the run. A hand-run copy of that deck
 with the phase cell before the window settles at 601.10 mV in 15.7 us, as in
 the CI run, so the window made the vref_ends row worse at ff_hot, and it was
-taken out of the circuit.
+taken out of the circuit. At ff, -40 C and 1.08 V (398 ns) the same command
+settles at 605.27 mV with 18.22 uA, against 605.24 mV and 17.70 uA in a
+hand-run copy with the cell before the window.
 The strobe bench at tt gives exactly the figures of the note on the comparator
 inputs (1.06, -0.33 and -2.57 mV at codes 0, 32 and 63), so the search's late
 window was unchanged.
