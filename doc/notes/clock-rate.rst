@@ -302,8 +302,8 @@ Late window with the faster output stage
 
 
 The faster output stage of the note on the output stage's recovery (xno
-1.1/8 um, xpd 0.67/2 um), which is held back for the start-up at -40 C, was
-tried with the window in a hand-run copy of the clock_rate deck at tt
+1.1/8 um, xpd 0.67/2 um), which was then held back for the start-up at
+-40 C, was tried with the window in a hand-run copy of the clock_rate deck at tt
 (ngspice -b, the deck and cells that signoff wrote for the run above, with
 the two devices changed, post-processed with ``python3 -m artful.clock_rate``).
 
@@ -356,4 +356,6 @@ output stage as well -2.84 mV, but the window left the wake at ff, -40 C and
 710 ns at 0.5 MHz at tt and about 1160 ns at ss, 85 C, 1.08 V, scaled from
 the table, so it would no longer cut the window at 85 C. A late window placed
 from the start of evaluate, with VDRV recovered by the faster output stage,
-is the next thing to try.
+is the next thing to try. The faster output stage is now in the circuit,
+with the start-up's x replica at 3.6/8 um (note on the output stage's
+recovery), so the clock_rate bench without the window is to be run again.
