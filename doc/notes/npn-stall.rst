@@ -124,3 +124,87 @@ bench at ss_cold stopped at 0.61 us in unit x0, all with ``selft=0`` on every
 unit. As before, the stops fall just after a switching edge. The mismatch rows
 stay on the pending list while any sample stops, and trtol=1 on the wake
 bench, at 1.6 to 2.5 times its time points, is the next thing to try.
+
+Stops in the CI run of commit 90894cb
+-------------------------------------
+
+That run still had four benches with an npn13G2 stop, all with self-heating
+off in every unit: the loop bench at ss_cold, the wake at tt, -40 C and
+1.08 V, and the mismatch samples 25, 32 and 35 of the wake at tt. Each was
+repeated from its own deck, once by signoff and once as a hand-run copy cut
+a little past the stop, with the npn pair, the array and the mirror
+extracted. A sample's deck differs from the typical one only in its kit
+libraries and its seed (``.option seed=K`` for sample K), so a copy of sample
+1's deck with the seed set repeats samples 25, 32 and 35 without running the
+other 39. In the extracted pair x0 to x31 are Q2's units on QB and x32 to x35
+are Q1's units on VA, so x32 is a unit of Q1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stop (us)
+     - Unit
+     - State at the stop
+   * - ``signoff sim signoff/vref.toml loop --corner ss_cold --samples 0``,
+       both transients in normal use
+     - 12.0004, 0.4 ns into RCK's rise
+     - x32 (Q1)
+     - core at its working point: VA 734.5 mV, QB 693.0 mV, 3.48 uA into
+       VA, 0.246 uA in the unit
+   * - same run, both transients in search
+     - 7.9798, 20 ns before RCK's rise
+     - x0 (Q2)
+     - branch B feeds the string in search, so Q2 carries nothing: QB at
+       0.8 uV and about 1e-20 A in the unit
+   * - ``signoff sim signoff/vref.toml wake --corner tt --at temp=-40 --at
+       vdd=1.08 --samples 0``
+     - 10.9197, 80 ns before RCK's rise
+     - xrq0 (start-up replica)
+     - det low since the release, so xre is off and the replica's emitter
+       (ne) floats at 217 mV, with VA at 739 mV and the collector at VDD
+       through xqh: 10 pA into the collector and 8 pA out of the base
+   * - sample 25 at tt (hand-run copy, seed 25)
+     - 17.0003, at RCK's rise
+     - x0 (Q2)
+     - normal use, QB 584 mV, 50 nA in the unit
+   * - sample 32 at tt (hand-run copy, seed 32)
+     - 25.0003, at RCK's rise
+     - x32 (Q1)
+     - normal use, VA 641 mV, 382 nA in the unit
+   * - sample 35 at tt (hand-run copy, seed 35)
+     - 11.9945, 5.5 ns before RCK's rise
+     - x0 (Q2)
+     - in search, QB at 34 uV and about 2e-20 A in the unit
+
+The hand-run copies stop at the same instant as signoff's runs (and as CI,
+to its printed digits), and every step ends at 6.25e-21 s. The unit named is
+only the first of its group of identical units that ngspice's test reaches.
+
+ngspice's VBIC code takes a Newton iteration as converged only when every
+branch current, each junction's charge current included, matches its linear
+prediction to reltol of that current plus abstol. Every stop above has a
+branch that carries almost nothing: the base-collector junction of a
+diode-connected unit sits at 0 V, Q2 carries about 1e-20 A while SEARCH
+steers branch B away, and the replica runs at a few pA with its emitter
+open. Such a branch is held to abstol alone, 1 pA by default, while its
+charge term grows as C/dt each time the step is cut, so one refused step at
+an edge makes the next one harder until the step is below ngspice's
+smallest. That is why the stops come at the same instant whatever else is
+set, and why a larger abstol, and no other single option tried, gets past
+all of them.
+
+Attempts on these stops, each on a hand-run copy with one change:
+
+* abstol=1e-11 (10 pA) in the deck's options. The loop copy in normal use
+  (cut at 12.3 us) runs past 12.0 us with 6845 time points, against 6482
+  for the 12.0 us before the stop without it. The search copy (cut at
+  8.3 us) runs past 7.98 us with 4855 points, against 4507 before the stop.
+  The wake copy at tt, -40 C and 1.08 V (cut at 11.2 us) runs past
+  10.92 us with 6199 points, against 6321 before the stop. Samples 35, 25
+  and 32 (cut at 12.4, 17.4 and 25.4 us) run past their stops with 7497,
+  10483 and HS32FIX points, against 7069, 10130 and 14649 up to the stop.
+* method=trap in place of gear. The loop copies in normal use and in search
+  run past their stops with 5424 and 3866 points, fewer than gear. It
+  changes the integration of every bench, and gear was kept here until trap
+  has been run over them.
