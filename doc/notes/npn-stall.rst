@@ -190,9 +190,9 @@ steers branch B away, and the replica runs at a few pA with its emitter
 open. Such a branch is held to abstol alone, 1 pA by default, while its
 charge term grows as C/dt each time the step is cut, so one refused step at
 an edge makes the next one harder until the step is below ngspice's
-smallest. That is why the stops come at the same instant whatever else is
-set, and why a larger abstol, and no other single option tried, gets past
-all of them.
+smallest. That fits the stops coming at the same instant whatever else was
+set in the earlier attempts, and a larger abstol getting past every one of
+them.
 
 Attempts on these stops, each on a hand-run copy with one change:
 
@@ -203,7 +203,7 @@ Attempts on these stops, each on a hand-run copy with one change:
   The wake copy at tt, -40 C and 1.08 V (cut at 11.2 us) runs past
   10.92 us with 6199 points, against 6321 before the stop. Samples 35, 25
   and 32 (cut at 12.4, 17.4 and 25.4 us) run past their stops with 7497,
-  10483 and HS32FIX points, against 7069, 10130 and 14649 up to the stop.
+  10483 and 15005 points, against 7069, 10130 and 14649 up to the stop.
 * method=trap in place of gear. The loop copies in normal use and in search
   run past their stops with 5424 and 3866 points, fewer than gear. It
   changes the integration of every bench, and gear was kept here until trap
