@@ -208,3 +208,91 @@ Attempts on these stops, each on a hand-run copy with one change:
   run past their stops with 5424 and 3866 points, fewer than gear. It
   changes the integration of every bench, and gear was kept here until trap
   has been run over them.
+* abstol=1e-11 in the configuration's simulator options (commit 286c4bd),
+  in signoff's own runs. The loop bench at ss_cold runs its four transients
+  to 42.5 us (23935, 23955, 26279 and 26298 time points) and gives pm
+  51.85 deg, with m -0.00203 in normal use and -0.235 in search. The wake at
+  tt, -40 C and 1.08 V runs to its end with code 35, VREF 608.10 mV, a mirror
+  error of 0.64%, wake_time 13.70 us and 15.44 uA. Sample 32 at tt, run whole
+  from its deck with the new options, gives code 35, VREF 607.83 mV and a
+  mirror error of 0.017% (0.26% before the search).
+
+Fix
+~~~
+
+The macro's configuration now sets abstol=1e-11 beside gear and
+reltol=1e-4. It is a convergence tolerance on each branch, not a current
+that flows. The wake at tt and at ff_hot, with and without it, moves no
+figure by more than a few uV or a few thousandths of a percent, and the code
+is the same. The runs with it are ``signoff sim signoff/vref.toml wake
+--corner tt --at temp=27 --at vdd=1.2 --samples 0`` and the same at ff_hot
+with 85 C and 1.32 V, and the runs without it are hand-run copies of those
+decks with abstol removed, read by ``artful.wake``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1 pA
+     - tt, 10 pA
+     - ff_hot, 1 pA
+     - ff_hot, 10 pA
+   * - code
+     - 36
+     - 36
+     - 38
+     - 38
+   * - vref (mV)
+     - 609.2494
+     - 609.2511
+     - 602.9654
+     - 602.9635
+   * - mirror error after the search (%)
+     - 0.0243
+     - 0.0240
+     - 0.2063
+     - 0.2062
+   * - mirror error before the search (%)
+     - 0.0873
+     - 0.0872
+     - 0.1435
+     - 0.1435
+   * - ripple (mV)
+     - 0.9265
+     - 0.9253
+     - 0.4571
+     - 0.4561
+   * - settle (us)
+     - 14.6999
+     - 14.6999
+     - 14.6999
+     - 14.6999
+   * - supply current (uA)
+     - 16.4376
+     - 16.4376
+     - 20.5623
+     - 20.5649
+   * - error at READY (%)
+     - 0.0018
+     - 0.0012
+     - 0.0001
+     - 0.0010
+   * - hold offset (mV)
+     - -0.3737
+     - -0.3746
+     - 0.3097
+     - 0.3096
+   * - start-up charge (fC)
+     - 0.0069
+     - 0.0070
+     - 0.6092
+     - 0.6091
+   * - time points
+     - 17472
+     - 17435
+     - 17289
+     - 17316
+
+The largest move, in the error at READY at ff_hot, is 0.0009% of VREF,
+about 5 uV, against a limit of 0.5%. The wake runs with 0.2% fewer time
+points at tt and 0.16% more at ff_hot.
