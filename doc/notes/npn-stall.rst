@@ -119,7 +119,7 @@ Runs with that netlist (``signoff sim signoff/vref.toml BENCH --corner tt
 The own netlist does not remove every stop. In a CI run of commit 4d8f995
 (with a faster output stage that is not in the circuit now, stopped before its
 end), three of the 40 mismatch samples at tt (7, 25 and 32) stopped with a
-timestep too small in Q2's unit x32 at 7.56, 15.0 and 19.0 us, and the line
+timestep too small in unit x32 (one of Q1's) at 7.56, 15.0 and 19.0 us, and the line
 bench at ss_cold stopped at 0.61 us in unit x0, all with ``selft=0`` on every
 unit. As before, the stops fall just after a switching edge. The mismatch rows
 stay on the pending list while any sample stops, and trtol=1 on the wake
@@ -128,12 +128,21 @@ bench, at 1.6 to 2.5 times its time points, is the next thing to try.
 Stops in the CI run of commit 90894cb
 -------------------------------------
 
-That run still had four benches with an npn13G2 stop, all with self-heating
+Failure
+~~~~~~~
+
+That run still stopped in an npn13G2 in three places, all with self-heating
 off in every unit: the loop bench at ss_cold, the wake at tt, -40 C and
-1.08 V, and the mismatch samples 25, 32 and 35 of the wake at tt. Each was
-repeated from its own deck, once by signoff and once as a hand-run copy cut
-a little past the stop, with the npn pair, the array and the mirror
-extracted. A sample's deck differs from the typical one only in its kit
+1.08 V, and the mismatch samples 25, 32 and 35 of the wake at tt. So
+loop_stability had no figure at ss_cold, vref_ends none at tt, -40 C and
+1.08 V, and vref_mismatch and mirror_error covered only 37 samples.
+
+Cause
+~~~~~
+
+The loop and the cold wake were repeated with signoff, and every stop as a
+hand-run copy of its deck cut a little past the stop, with the npn pair, the
+array and the mirror extracted. A sample's deck differs from the typical one only in its kit
 libraries and its seed (``.option seed=K`` for sample K), so a copy of sample
 1's deck with the seed set repeats samples 25, 32 and 35 without running the
 other 39. In the extracted pair x0 to x31 are Q2's units on QB and x32 to x35
@@ -194,7 +203,10 @@ smallest. That fits the stops coming at the same instant whatever else was
 set in the earlier attempts, and a larger abstol getting past every one of
 them.
 
-Attempts on these stops, each on a hand-run copy with one change:
+Attempts
+~~~~~~~~
+
+The first two were made on hand-run copies with one change each.
 
 * abstol=1e-11 (10 pA) in the deck's options. The loop copy in normal use
   (cut at 12.3 us) runs past 12.0 us with 6845 time points, against 6482
