@@ -225,9 +225,34 @@ The first two were made on hand-run copies with one change each.
   to 42.5 us (23935, 23955, 26279 and 26298 time points) and gives pm
   51.85 deg, with m -0.00203 in normal use and -0.235 in search. The wake at
   tt, -40 C and 1.08 V runs to its end with code 35, VREF 608.10 mV, a mirror
-  error of 0.64%, wake_time 13.70 us and 15.44 uA. Sample 32 at tt, run whole
-  from its deck with the new options, gives code 35, VREF 607.83 mV and a
-  mirror error of 0.017% (0.26% before the search).
+  error of 0.64%, wake_time 13.70 us and 15.44 uA. Samples 25, 32 and 35 at
+  tt, each run whole as a hand-run copy of sample 1's deck with its seed and
+  the new options, all run to their end (17656, 17561 and 17699 time
+  points):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Sample
+       - Code
+       - VREF (mV)
+       - Mirror error after the search (%)
+       - Before the search (%)
+     * - 25
+       - 36
+       - 604.26
+       - 0.18
+       - 0.20
+     * - 32
+       - 35
+       - 607.83
+       - 0.02
+       - 0.26
+     * - 35
+       - 34
+       - 610.89
+       - 0.37
+       - 0.14
 
 Fix
 ~~~
