@@ -253,6 +253,16 @@ The first two were made on hand-run copies with one change each.
        - 610.89
        - 0.37
        - 0.14
+* The line bench at ss_cold, which CI also saw stop in the pair, still
+  stops with abstol at 10 pA (``signoff sim signoff/vref.toml line --corner
+  ss_cold --samples 0``), now at 0.5616 us in the replica xrq0. EN is high
+  from the start in that bench, and the stop comes just after det rises,
+  with the core at zero current (VA 1.1 mV), ne held at ground by xre and
+  about 1 nA of charge current in the unit. Hand-run copies cut at 0.8 or
+  8 us stop at the same instant in x0 with abstol at 1 pA or 30 pA, with
+  trap or with rshunt=1e12. With 100 pA the copy gets past it and stops at
+  2.0005 us in x0, at RCK's rise, and with trtol=1 it stops at 0.614 us in
+  x0. A core that starts from zero current is not covered by abstol.
 
 Fix
 ~~~
