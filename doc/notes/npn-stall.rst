@@ -260,9 +260,9 @@ The first two were made on hand-run copies with one change each.
   with the core at zero current (VA 1.1 mV), ne held at ground by xre and
   about 1 nA of charge current in the unit. Hand-run copies cut at 0.8 or
   8 us stop at the same instant in x0 with abstol at 1 pA or 30 pA, with
-  trap or with rshunt=1e12. With 100 pA the copy gets past it and stops at
-  2.0005 us in x0, at RCK's rise, and with trtol=1 it stops at 0.614 us in
-  x0. A core that starts from zero current is not covered by abstol.
+  trap or with rshunt=1e12. With 100 pA the copy cut at 0.8 us runs to its
+  end, but the whole deck then stops at 2.0005 us in x0, at RCK's rise, and
+  with trtol=1 the copy stops at 0.614 us in x0. A core that starts from zero current is not covered by abstol.
 
 Fix
 ~~~
