@@ -262,7 +262,10 @@ The first two were made on hand-run copies with one change each.
   8 us stop at the same instant in x0 with abstol at 1 pA or 30 pA, with
   trap or with rshunt=1e12. With 100 pA the copy cut at 0.8 us runs to its
   end, but the whole deck then stops at 2.0005 us in x0, at RCK's rise, and
-  with trtol=1 the copy stops at 0.614 us in x0. A core that starts from zero current is not covered by abstol.
+  with trtol=1 the copy stops at 0.614 us in x0. Two pairs get the 8 us
+  copy through its start: abstol=1e-10 with trtol=1 (7811 time points) and
+  abstol=1e-11 with maxord=1 (12426 points). A core that starts from zero
+  current is not covered by abstol alone.
 
 Fix
 ~~~
@@ -343,3 +346,21 @@ decks with abstol removed, read by ``artful.wake``.
 The largest move, in the error at READY at ff_hot, is 0.0009% of VREF,
 about 5 uV, against a limit of 0.5%. The wake runs with 0.2% fewer time
 points at tt and 0.16% more at ff_hot.
+
+Other benches with abstol at 10 pA: the start-up bench at ff_hot (``signoff
+sim signoff/vref.toml startup --corner ff_hot --samples 0``) runs its four
+transients (19970, 20275, 28917 and 24534 time points) and gives start_us
+5.94 us, as in CI. The line bench at tt gives 7.4151 mV (CI 7.44 mV).
+
+Status
+~~~~~~
+
+Mended for the stops named under Failure. With abstol at 10 pA the loop
+bench at ss_cold gives pm 51.85 deg, the wake at tt, -40 C and 1.08 V gives
+608.10 mV, and samples 25, 32 and 35 run to their end, so loop_stability,
+vref_ends, vref_mismatch and mirror_error can have every figure once CI has
+run with it. The line bench at ss_cold still stops as its core starts from
+zero current, so line_regulation has no figure there yet. The two option
+pairs that got its start through are being run over the whole deck, and
+either would go into the line deck only, as trtol=1 does in the start-up
+benches.
