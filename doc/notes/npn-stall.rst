@@ -350,7 +350,14 @@ points at tt and 0.16% more at ff_hot.
 Other benches with abstol at 10 pA: the start-up bench at ff_hot (``signoff
 sim signoff/vref.toml startup --corner ff_hot --samples 0``) runs its four
 transients (19970, 20275, 28917 and 24534 time points) and gives start_us
-5.94 us, as in CI. The line bench at tt gives 7.4151 mV (CI 7.44 mV).
+5.94 us, as in CI. The line bench at tt (``signoff sim signoff/vref.toml
+line --corner tt --samples 0``) gives 7.4151 mV with 60758 time points,
+against 7.4425 mV and 60790 points for a hand-run copy of its deck with
+abstol removed. The supply-end levels move by 8 and 19 uV (606.553 against
+606.561 mV at 1.08 V, 599.138 against 599.119 mV at 1.32 V), less than the
+14 to 34 uV that VREF still spreads over the last seven periods of each
+level, so the line figure is not resolved to better than those few tens of
+uV.
 
 Status
 ~~~~~~
