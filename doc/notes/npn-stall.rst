@@ -355,7 +355,7 @@ line --corner tt --samples 0``) gives 7.4151 mV with 60758 time points,
 against 7.4425 mV and 60790 points for a hand-run copy of its deck with
 abstol removed. The supply-end levels move by 8 and 19 uV (606.553 against
 606.561 mV at 1.08 V, 599.138 against 599.119 mV at 1.32 V), less than the
-14 to 34 uV that VREF still spreads over the last seven periods of each
+9 to 34 uV that VREF still spreads over the last seven periods of each
 level, so the line figure is not resolved to better than those few tens of
 uV.
 
