@@ -119,8 +119,255 @@ Runs with that netlist (``signoff sim signoff/vref.toml BENCH --corner tt
 The own netlist does not remove every stop. In a CI run of commit 4d8f995
 (with a faster output stage that is not in the circuit now, stopped before its
 end), three of the 40 mismatch samples at tt (7, 25 and 32) stopped with a
-timestep too small in Q2's unit x32 at 7.56, 15.0 and 19.0 us, and the line
+timestep too small in unit x32 (one of Q1's) at 7.56, 15.0 and 19.0 us, and the line
 bench at ss_cold stopped at 0.61 us in unit x0, all with ``selft=0`` on every
 unit. As before, the stops fall just after a switching edge. The mismatch rows
 stay on the pending list while any sample stops, and trtol=1 on the wake
 bench, at 1.6 to 2.5 times its time points, is the next thing to try.
+
+Stops in the CI run of commit 90894cb
+-------------------------------------
+
+Failure
+~~~~~~~
+
+That run still stopped in an npn13G2 in three places, all with self-heating
+off in every unit: the loop bench at ss_cold, the wake at tt, -40 C and
+1.08 V, and the mismatch samples 25, 32 and 35 of the wake at tt. So
+loop_stability had no figure at ss_cold, vref_ends none at tt, -40 C and
+1.08 V, and vref_mismatch and mirror_error covered only 37 samples.
+
+Cause
+~~~~~
+
+The loop and the cold wake were repeated with signoff, and every stop as a
+hand-run copy of its deck cut a little past the stop, with the npn pair, the
+array and the mirror extracted. A sample's deck differs from the typical one only in its kit
+libraries and its seed (``.option seed=K`` for sample K), so a copy of sample
+1's deck with the seed set repeats samples 25, 32 and 35 without running the
+other 39. In the extracted pair x0 to x31 are Q2's units on QB and x32 to x35
+are Q1's units on VA, so x32 is a unit of Q1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Stop (us)
+     - Unit
+     - State at the stop
+   * - ``signoff sim signoff/vref.toml loop --corner ss_cold --samples 0``,
+       both transients in normal use
+     - 12.0004, 0.4 ns into RCK's rise
+     - x32 (Q1)
+     - core at its working point: VA 734.5 mV, QB 693.0 mV, 3.48 uA into
+       VA, 0.246 uA in the unit
+   * - same run, both transients in search
+     - 7.9798, 20 ns before RCK's rise
+     - x0 (Q2)
+     - branch B feeds the string in search, so Q2 carries nothing: QB at
+       0.8 uV and about 1e-20 A in the unit
+   * - ``signoff sim signoff/vref.toml wake --corner tt --at temp=-40 --at
+       vdd=1.08 --samples 0``
+     - 10.9197, 80 ns before RCK's rise
+     - xrq0 (start-up replica)
+     - det low since the release, so xre is off and the replica's emitter
+       (ne) floats at 217 mV, with VA at 739 mV and the collector at VDD
+       through xqh: 10 pA into the collector and 8 pA out of the base
+   * - sample 25 at tt (hand-run copy, seed 25)
+     - 17.0003, at RCK's rise
+     - x0 (Q2)
+     - normal use, QB 584 mV, 50 nA in the unit
+   * - sample 32 at tt (hand-run copy, seed 32)
+     - 25.0003, at RCK's rise
+     - x32 (Q1)
+     - normal use, VA 641 mV, 382 nA in the unit
+   * - sample 35 at tt (hand-run copy, seed 35)
+     - 11.9945, 5.5 ns before RCK's rise
+     - x0 (Q2)
+     - in search, QB at 34 uV and about 2e-20 A in the unit
+
+The hand-run copies stop at the same instant as signoff's runs (and as CI,
+to its printed digits), and every step ends at 6.25e-21 s. The unit named is
+only the first of its group of identical units that ngspice's test reaches.
+
+ngspice's VBIC code takes a Newton iteration as converged only when every
+branch current, each junction's charge current included, matches its linear
+prediction to reltol of that current plus abstol. Every stop above has a
+branch that carries almost nothing: the base-collector junction of a
+diode-connected unit sits at 0 V, Q2 carries about 1e-20 A while SEARCH
+steers branch B away, and the replica runs at a few pA with its emitter
+open. Such a branch is held to abstol alone, 1 pA by default, while its
+charge term grows as C/dt each time the step is cut, so one refused step at
+an edge makes the next one harder until the step is below ngspice's
+smallest. That fits the stops coming at the same instant whatever else was
+set in the earlier attempts, and a larger abstol getting past every one of
+them.
+
+Attempts
+~~~~~~~~
+
+The first two were made on hand-run copies with one change each.
+
+* abstol=1e-11 (10 pA) in the deck's options. The loop copy in normal use
+  (cut at 12.3 us) runs past 12.0 us with 6845 time points, against 6482
+  for the 12.0 us before the stop without it. The search copy (cut at
+  8.3 us) runs past 7.98 us with 4855 points, against 4507 before the stop.
+  The wake copy at tt, -40 C and 1.08 V (cut at 11.2 us) runs past
+  10.92 us with 6199 points, against 6321 before the stop. Samples 35, 25
+  and 32 (cut at 12.4, 17.4 and 25.4 us) run past their stops with 7497,
+  10483 and 15005 points, against 7069, 10130 and 14649 up to the stop.
+* method=trap in place of gear. The loop copies in normal use and in search
+  run past their stops with 5424 and 3866 points, fewer than gear. It
+  changes the integration of every bench, and gear was kept here until trap
+  has been run over them.
+* abstol=1e-11 in the configuration's simulator options (commit 286c4bd),
+  in signoff's own runs. The loop bench at ss_cold runs its four transients
+  to 42.5 us (23935, 23955, 26279 and 26298 time points) and gives pm
+  51.85 deg, with m -0.00203 in normal use and -0.235 in search. The wake at
+  tt, -40 C and 1.08 V runs to its end with code 35, VREF 608.10 mV, a mirror
+  error of 0.64%, wake_time 13.70 us and 15.44 uA. Samples 25, 32 and 35 at
+  tt, each run whole as a hand-run copy of sample 1's deck with its seed and
+  the new options, all run to their end (17656, 17561 and 17699 time
+  points):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Sample
+       - Code
+       - VREF (mV)
+       - Mirror error after the search (%)
+       - Before the search (%)
+     * - 25
+       - 36
+       - 604.26
+       - 0.18
+       - 0.20
+     * - 32
+       - 35
+       - 607.83
+       - 0.02
+       - 0.26
+     * - 35
+       - 34
+       - 610.89
+       - 0.37
+       - 0.14
+* The line bench at ss_cold, which CI also saw stop in the pair, still
+  stops with abstol at 10 pA (``signoff sim signoff/vref.toml line --corner
+  ss_cold --samples 0``), now at 0.5616 us in the replica xrq0. EN is high
+  from the start in that bench, and the stop comes just after det rises,
+  with the core at zero current (VA 1.1 mV), ne held at ground by xre and
+  about 1 nA of charge current in the unit. Hand-run copies cut at 0.8 or
+  8 us stop at the same instant in x0 with abstol at 1 pA or 30 pA, with
+  trap or with rshunt=1e12. With 100 pA the copy cut at 0.8 us runs to its
+  end, but the whole deck then stops at 2.0005 us in x0, at RCK's rise, and
+  with trtol=1 the copy stops at 0.614 us in x0. Two pairs get the 8 us
+  copy through its start: abstol=1e-10 with trtol=1 (7811 time points) and
+  abstol=1e-11 with maxord=1 (12426 points). A core that starts from zero
+  current is not covered by abstol alone.
+
+Fix
+~~~
+
+The macro's configuration now sets abstol=1e-11 beside gear and
+reltol=1e-4. It is a convergence tolerance on each branch, not a current
+that flows. The wake at tt and at ff_hot, with and without it, moves no
+figure by more than a few uV or a few thousandths of a percent, and the code
+is the same. The runs with it are ``signoff sim signoff/vref.toml wake
+--corner tt --at temp=27 --at vdd=1.2 --samples 0`` and the same at ff_hot
+with 85 C and 1.32 V, and the runs without it are hand-run copies of those
+decks with abstol removed, read by ``artful.wake``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1 pA
+     - tt, 10 pA
+     - ff_hot, 1 pA
+     - ff_hot, 10 pA
+   * - code
+     - 36
+     - 36
+     - 38
+     - 38
+   * - vref (mV)
+     - 609.2494
+     - 609.2511
+     - 602.9654
+     - 602.9635
+   * - mirror error after the search (%)
+     - 0.0243
+     - 0.0240
+     - 0.2063
+     - 0.2062
+   * - mirror error before the search (%)
+     - 0.0873
+     - 0.0872
+     - 0.1435
+     - 0.1435
+   * - ripple (mV)
+     - 0.9265
+     - 0.9253
+     - 0.4571
+     - 0.4561
+   * - settle (us)
+     - 14.6999
+     - 14.6999
+     - 14.6999
+     - 14.6999
+   * - supply current (uA)
+     - 16.4376
+     - 16.4376
+     - 20.5623
+     - 20.5649
+   * - error at READY (%)
+     - 0.0018
+     - 0.0012
+     - 0.0001
+     - 0.0010
+   * - hold offset (mV)
+     - -0.3737
+     - -0.3746
+     - 0.3097
+     - 0.3096
+   * - start-up charge (fC)
+     - 0.0069
+     - 0.0070
+     - 0.6092
+     - 0.6091
+   * - time points
+     - 17472
+     - 17435
+     - 17289
+     - 17316
+
+The largest move, in the error at READY at ff_hot, is 0.0009% of VREF,
+about 5 uV, against a limit of 0.5%. The wake runs with 0.2% fewer time
+points at tt and 0.16% more at ff_hot.
+
+Other benches with abstol at 10 pA: the start-up bench at ff_hot (``signoff
+sim signoff/vref.toml startup --corner ff_hot --samples 0``) runs its four
+transients (19970, 20275, 28917 and 24534 time points) and gives start_us
+5.94 us, as in CI. The line bench at tt (``signoff sim signoff/vref.toml
+line --corner tt --samples 0``) gives 7.4151 mV with 60758 time points,
+against 7.4425 mV and 60790 points for a hand-run copy of its deck with
+abstol removed. The supply-end levels move by 8 and 19 uV (606.553 against
+606.561 mV at 1.08 V, 599.138 against 599.119 mV at 1.32 V), less than the
+9 to 34 uV that VREF still spreads over the last seven periods of each
+level, so the line figure is not resolved to better than those few tens of
+uV.
+
+Status
+~~~~~~
+
+Mended for the stops named under Failure. With abstol at 10 pA the loop
+bench at ss_cold gives pm 51.85 deg, the wake at tt, -40 C and 1.08 V gives
+608.10 mV, and samples 25, 32 and 35 run to their end, so loop_stability,
+vref_ends, vref_mismatch and mirror_error can have every figure once CI has
+run with it. The line bench at ss_cold still stops as its core starts from
+zero current, so line_regulation has no figure there yet. The two option
+pairs that got its start through are being run over the whole deck, and
+either would go into the line deck only, as trtol=1 does in the start-up
+benches.
