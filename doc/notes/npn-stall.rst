@@ -367,7 +367,9 @@ bench at ss_cold gives pm 51.85 deg, the wake at tt, -40 C and 1.08 V gives
 608.10 mV, and samples 25, 32 and 35 run to their end, so loop_stability,
 vref_ends, vref_mismatch and mirror_error can have every figure once CI has
 run with it. The line bench at ss_cold still stops as its core starts from
-zero current, so line_regulation has no figure there yet. The two option
-pairs that got its start through are being run over the whole deck, and
-either would go into the line deck only, as trtol=1 does in the start-up
-benches.
+zero current, so line_regulation has no figure there yet. A hand-run copy
+of the whole line deck at ss_cold with abstol=1e-10 and trtol=1 runs to
+105.2 us with 103067 time points and gives 9.28 mV (610.11 mV at 1.08 V,
+600.83 mV at 1.32 V), against 60758 points for the whole deck at tt. That
+pair could go into the line deck alone, as trtol=1 does in the start-up
+benches, once the line figure at tt has been compared with and without it.
