@@ -370,6 +370,8 @@ run with it. The line bench at ss_cold still stops as its core starts from
 zero current, so line_regulation has no figure there yet. A hand-run copy
 of the whole line deck at ss_cold with abstol=1e-10 and trtol=1 runs to
 105.2 us with 103067 time points and gives 9.28 mV (610.11 mV at 1.08 V,
-600.83 mV at 1.32 V), against 60758 points for the whole deck at tt. That
+600.83 mV at 1.32 V), against 60758 points for the whole deck at tt. The
+copy with abstol=1e-11 and maxord=1 was stopped by hand after 34 minutes,
+before its end, so it gave no figure. The first
 pair could go into the line deck alone, as trtol=1 does in the start-up
 benches, once the line figure at tt has been compared with and without it.
