@@ -39,47 +39,50 @@ and each design failure met so far has a short note in `doc/notes/`.
 
 ## Results
 
-Figures from CI on a clean clone of commit 90894cb on 2026-12-26 (`.ci/run`,
-73 minutes on 8 cores), with vref_npn (signoff's extraction with
+Figures from CI on a clean clone of commit 6cd86a3 on 2026-12-26 (`.ci/run`,
+110 minutes on 8 cores), with vref_npn (signoff's extraction with
 self-heating off in every unit, `build/own/vref_npn.spice`), vref_array and
 vref_mirror extracted from their layouts and every other block from its
-schematic. That run ended in SIGNOFF FAIL: 21 of 32 rows met, and three of
-the failing rows (loop_stability, recharge_copy, vref_ends) had no pending
-row yet. They are on the pending list since commit 6a5d8cd, with every other
-unmet row and its reason. "npn stop" marks a run that ngspice ended with a
-timestep too small in an npn13G2.
+schematic. The simulator options are gear integration, reltol 1e-4 and
+abstol 10 pA (design note on the npn13G2 stops). That run ended in SIGNOFF
+FAIL with 29 of 33 rows met, because vref_ends had no pending row for its
+one stopped run. That row is on the pending list since commit 2904b93, with
+every other unmet row and its reason. "npn stop" marks a run that ngspice
+ended with a timestep too small in an npn13G2.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function, mirror error after the search (%) | at most 2 | 0.02 | 0.76 | 0.21 | met |
-| vref (mV) | 560 to 640 | 609.2 | 614.9 | 603.0 | met |
-| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 580.3 to 630.2 over 37 samples, 3 npn stops | | | pending |
-| mirror_error, worst of 40 samples (%) | at most 2 | 0.84 over 37 samples | | | pending |
-| tc, code held (ppm/C) | at most 80 | 43.3 | 175.6 | 52.0 | pending |
+| function, mirror error after the search (%) | at most 2 | 0.07 | 0.64 | 0.28 | met |
+| vref (mV) | 560 to 640 | 605.7 | 611.2 | 601.1 | met |
+| vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 576.6 to 625.2 | | | met |
+| mirror_error, worst of 40 samples (%) | at most 2 | 0.99 | | | met |
+| tc, code held (ppm/C) | at most 80 | 17.7 | 44.9 | 52.6 | met |
 | comp_offset, sigma of 40 samples (mV) | at most 3 | 1.35 | 1.05 | 1.90 | met |
-| ripple at 85 C (mV) | at most 3 | 1.37 | 1.82 | 0.46 | met |
-| wake_time (us) | at most 20 | 14.7 | 15.7 | 14.7 | met |
-| supply_current (uA) | at most 20 | 16.44 | | | met |
-| startup (us) | at most 10 | 5.99 | 8.94 | 5.94 | met |
-| loop_stability, phase margin (deg) | at least 45 | 47.3 | npn stop | 55.7 | pending |
-| line_regulation (mV) | stretch, 2 | 7.44 | npn stop | not settled | unmet stretch |
-| tc_typical (ppm/C) | stretch, 40 | 43.3 | | | unmet stretch |
-| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.78 over 37 samples | | | printed |
+| ripple at 85 C (mV) | at most 3 | 0.49 | 0.54 | 0.52 | met |
+| wake_time (us) | at most 20 | 14.7 | 16.7 | 14.7 | met |
+| supply_current (uA) | at most 20 | 18.31 | | | met |
+| startup (us) | at most 10 | 5.39 | 4.39 | 5.39 | met |
+| loop_stability, phase margin (deg) | at least 45 | 60.0 | 45.3 | 53.6 | met |
+| line_regulation (mV) | stretch, 2 | not settled at 1.08 V | npn stop | not settled at 1.08 V | unmet stretch |
+| tc_typical (ppm/C) | stretch, 40 | 17.7 | | | met |
+| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.78 | | | printed |
 | logic_bench and logic_reset | 0 | 0 and 0 (Icarus) | | | met |
-| flow violations, setup and hold slack | 0, at least 0 | met (routed) | | | met |
+| flow violations, setup and hold slack | 0, at least 0 | 0, 18.78 and 0.227 ns (routed) | | | met |
+| startup_offset, project row, -40 C (us) | at most 10 | 4.94 | 4.94 | 5.94 | met |
 | comp_offset_mean, project row (mV) | -1 to 1 | 0.50 | 0.36 | 0.64 | met |
-| ready_error, project row (%) | at most 0.5 | 0.002 | 0.014 | 0.0001 | met |
-| hold_offset, project row (mV) | -0.5 to 0.5 | -0.37 | -0.49 | 0.31 | met |
-| startup_charge, project row (fC) | at most 1 | 0.007 | 0.001 | 0.61 | met |
+| ready_error, project row (%) | at most 0.5 | 0.001 | 0.041 | 0.0009 | met |
+| hold_offset, project row (mV) | -0.5 to 0.5 | -0.16 | -0.35 | 0.37 | met |
+| startup_charge, project row (fC) | at most 1 | 0.007 | 0.002 | 0.61 | met |
 | dead_time, project row (ns) | at least 5 | 10.1 | 11.6 | 10.0 | met |
-| lsb, project row (% of the branch current) | 0.1 to 0.25 at tt | 0.211 | | | met |
-| range_low and range_high, project rows, codes 0 and 63 (%) | at most -3, at least +3 | -8.00 and +6.13 | -10.39 and +10.58 | -5.95 and +3.59 | met |
-| recharge_copy, project row | at least 0.9 | 0.921 | 0.905 | not settled | pending |
-| recharge_vdrv, project row (mV) | -1 to 1 | -0.39 | 0.31 | not settled | pending |
-| vref_ends, project row (mV) | 560 to 640 | npn stop at -40 C, 1.08 V; 602.0 to 620.5 | 605.5 to 636.1 | 601.1 to 608.1 | pending |
-| strobe_recovery, project row (mV) | at most 0.6 | 2.57 | | | pending |
+| lsb, project row (% of the branch current) | 0.1 to 0.25 at tt | 0.227 | | | met |
+| range_low and range_high, project rows, codes 0 and 63 (%) | at most -3, at least +3 | -8.39 and +6.35 | -10.78 and +10.80 | -6.26 and +3.74 | met |
+| recharge_copy, project row | at least 0.9 | 0.918 | 0.911 | 0.906 | met |
+| recharge_vdrv, project row (mV) | -1 to 1 | -0.50 | -0.33 | -0.71 | met |
+| vref_ends, project row (mV) | 560 to 640 | 604.0 to 608.2 | npn stop at -40 C, 1.32 V; 609.6 to 615.3 | 601.1 to 605.7 | pending |
+| strobe_recovery, project row (mV) | at most 0.6 | 0.14 | | | met |
 | clock_rate, project row (mV) | -1 to 1 | 0.5 MHz wake not settled | | | pending |
-| amp_offset, project row, sigma of 40 (mV) | at most 1 | 1.36 | 1.01 over 33 | 1.33 | pending |
+| amp_offset, project row, sigma of 40 (mV) | at most 1 | 1.36 | 1.00 over 32 | 1.33 | pending |
+| model_agreement (mV) | at most 3 | no model yet | | | pending |
 
 The make target stopped after the macro's configuration, so the drawn cells'
 own configurations did not run in that CI. Each passed alone (`signoff run
@@ -87,10 +90,6 @@ signoff/vref_npn.toml`, `vref_array.toml` and `vref_mirror.toml`: DRC, LVS,
 extraction, its row and its planted layout faults), vref_npn with SIGNOFF PASS
 on commit 1842f64 and the other two on commit 2ec92cd, and none of their
 layouts has changed since.
-
-A faster output stage brings tc at ss_cold to 44.7 ppm/C and strobe_recovery
-to 0.14 mV, but stops the start-up when cold with 3 mV of amplifier offset,
-so it is not in the circuit yet (design note on the output stage's recovery).
 
 ## Use
 
