@@ -43,7 +43,9 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        search, three corners
      - tt: m -0.057 and -0.064, pm 57.9 deg. ff_hot: m -0.056 and -0.022,
        pm 58.1 deg. ss_cold: the core is still starting at the step, so no m
-       is printed (pending).
+       is printed. With the faster output stage and abstol at 10 pA, pm 60.0,
+       45.3 and 53.6 deg at tt, ss_cold and ff_hot, met (CI run of commit
+       6cd86a3).
    * - R2
      - The plate charge flows through the input pair and needs a standing
        input difference of 7 to 19 mV.
@@ -151,7 +153,9 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
      - copy_min 0.921, 0.904 and 0.911 at tt, ss_cold and ff_hot with the drawn
        mirror (mirror bench, commit 3d12eae), met. wake_time 14.7, 15.7 and 13.7
        us, met. At three of the four crossings the copy is 0.879 to 0.898
-       (crossings note, pending).
+       (crossings note, pending). With the faster output stage and a 150 nA
+       step on VDRV, copy_min 0.918, 0.911 and 0.906, met (CI run of commit
+       6cd86a3).
    * - R10, R16
      - The pair's drains sit 0.2 V apart, -9.7 mV of input offset that
        drifts with temperature and supply.
@@ -165,9 +169,12 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        the extracted npn pair (pending). The difference at 85 C sets tc at
        ss_cold: 166.4 ppm/C (tc bench, commit 1842f64, pending), and -3.35 mV
        at ss, 1.08 V, 85 C with the comparator's switches (wake bench, commit
-       0461b59). A faster output stage takes it to -1.27 mV and tc to 44.7
-       ppm/C, but stops the start-up when cold with 3 mV of offset, so it is
-       held back (note on the output stage's recovery).
+       0461b59). The faster output stage (xno 1.1/8 um, leg P near 2 uA) is
+       now in, with the start-up's x replica at 3.6/8 um so that it no longer
+       stops the start-up when cold (note on the output stage's recovery).
+       In the CI run of commit 6cd86a3 hold_offset is -0.16, -0.35 and +0.37 mV,
+       -1.30 mV at ss, 1.08 V, 85 C, and tc 17.7, 44.9 and 52.6 ppm/C at tt,
+       ss_cold and ff_hot, met.
    * - R11
      - One LSB is 0.7% while the raw error's sigma is 0.35%, and the
        comparator's sigma is 0.39% of e.
@@ -203,7 +210,12 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        enable cases: 3.94, 7.94 and 5.94 us (+3 mV) and 3.94, 8.94 and 5.94
        us (-3 mV) at tt, ss_cold and ff_hot, met (``signoff sim
        signoff/vref.toml startup_offset --corner C --samples 0``, commit
-       aca96ec, schematic). vref_ends: at ff,
+       aca96ec, schematic). With the faster output stage and the 3.6/8 um x
+       replica, startup 5.39, 4.39 and 5.39 us and startup_offset 4.94, 4.94
+       and 5.94 us at tt, ss_cold and ff_hot, met; vref_ends 601.1 to 615.3 mV
+       over 11 of its 12 runs, and the wake at ss_cold, -40 C and 1.32 V stops
+       at 13.64 us in the extracted npn pair (CI run of commit 6cd86a3,
+       pending). vref_ends: at ff,
        -40 C and 1.08 V the core slid below Q1's knee after the search and
        VREF ended near 291 mV; with the late window in search cut short there
        it settles at 600.9 mV (note on the late cut in search), and VREF over
@@ -233,8 +245,9 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        Miller capacitor outside late evaluate.
      - mirror bench (recharge_vdrv, within 1 mV)
      - recharge_vdrv -0.42, +0.39 and -1.18 mV at tt, ss_cold and ff_hot with
-       the drawn mirror (mirror bench, commit 3d12eae); ff_hot misses the 1 mV
-       limit (pending), as the schematic did (1.49 mV).
+       the drawn mirror (mirror bench, commit 3d12eae); ff_hot missed the 1 mV
+       limit, as the schematic did (1.49 mV). With the faster output stage,
+       -0.50, -0.33 and -0.71 mV, met (CI run of commit 6cd86a3).
    * - R15
      - A buffer biased from the mirror is weak in REC and dead at zero
        current.
@@ -254,7 +267,10 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        at tt, ss_cold and ff_hot; pm 54.1, 49.2 and 56.5 deg, met (loop bench of
        the run, which finished before it was stopped). The slowest mode is near
        zero in normal use rather than at the plan's +0.15, and m_search at
-       ss_cold is the largest.
+       ss_cold is the largest. With the faster output stage, m_normal 0.008,
+       0.009 and -0.000, m_search 0.000, -0.407 and -0.186, pm 60.0, 45.3 and
+       53.6 deg, met, with 0.3 deg of margin at ss_cold (CI run of commit
+       6cd86a3).
    * - R2, R5 again
      - VREF moves 5.58 mV between 1 and 0.5 MHz, and VO - tap moves 3.40 mV
        after the strobe.
@@ -270,4 +286,9 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        The wake at 0.5 MHz does not settle: VREF alternates between about 640
        and 527 mV, because the integration window doubles and the loop's
        slowest mode passes m = -1 (note on the comparator inputs, pending).
+       With the faster output stage strobe_recovery is 0.14 mV, met, and the
+       0.5 MHz wake still moves 2.51% between its last two periods (CI run of
+       commit 6cd86a3). A late window of fixed length settled it at -10.0 mV
+       but left the wake at ff, -40 C, 1.32 V unsettled (note on the wake at a
+       0.5 MHz clock, pending).
 
