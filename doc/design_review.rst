@@ -190,7 +190,10 @@ cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
        1 mV aim. With the input switches that open at the strobe, 1.35, 1.05
        and 1.90 mV and +0.50, +0.36 and +0.64 mV (comp bench, 40 samples,
        commit d1a73dd). mirror_error worst 0.95% over the 38 of 40 samples that ran (raw
-       0.84%); the other 2 stop in the extracted npn pair (pending).
+       0.84%); the other 2 stop in the extracted npn pair. With abstol at 10 pA
+       all 40 run: mirror_error worst 0.99% after the search (raw 0.78%), VREF
+       576.6 to 625.2 mV, met, and LSB 0.227% at tt (CI run of commit
+       6cd86a3).
    * - R12, R17
      - At ss, 1.08 V and 85 C the core never starts, and without the
        amplifier's offset a fixed release level holds the core down when
