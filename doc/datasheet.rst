@@ -113,26 +113,17 @@ ringing. At the other corners it runs past RCK's rise.
 Results
 -------
 
-The figures below are from the sign-off run of commit 2ec92cd on 2026-12-26
-(``signoff run signoff/vref.toml``), with vref_npn, vref_array and
-vref_mirror extracted from their layouts and every other block from its
-schematic. That run was stopped after its wake, comparator, tc, line, phase,
-logic, flow and loop benches, so the figures of the other benches name their own
-run. The macro meets its main function, the VREF window, the wake time and
-the supply current at every corner. The TC at ss_cold and the ripple at ss_cold
-and 85 C are not met yet, and several runs stop in the extracted npn pair
-with a timestep too small, among them two of the 40 mismatch samples, which
-leaves the mismatch rows without a figure for them. The open rows and
-their reasons are on the pending list, ``signoff/pending``.
-
-A later CI run on commit 90894cb, with the pair's own netlist (self-heating
-off), the comparator's input switches and the late cut in search, changes
-these figures (vref_npn, vref_array and vref_mirror extracted, every other
-block from its schematic): start-up 5.99, 8.94 and 5.94 us at tt, ss_cold and ff_hot,
-ripple at 85 C 1.37, 1.82 and 0.46 mV, comparator sigma 1.35, 1.05 and
-1.90 mV, box TC 43.3, 175.6 and 52.0 ppm/C, VREF 609.2, 614.9 and 603.0 mV,
-and VREF over 37 of the 40 mismatch samples 580.3 to 630.2 mV. The README
-holds that run's table.
+The figures below are from CI on a clean clone of commit 6cd86a3 on
+2026-12-26 (``.ci/run``), with vref_npn, vref_array and vref_mirror extracted
+from their layouts and every other block from its schematic. The macro meets
+its main function, the VREF window over the corners and the 40 mismatch
+samples, the box TC, the ripple, the wake time, the start-up and the supply
+current at every corner. Still open are VREF at ss_cold, -40 C and 1.32 V,
+where the wake stops in the extracted npn pair with a timestep too small,
+the wake at a 0.5 MHz clock, which does not settle, and the amplifier's
+random offset (sigma 1.36 mV against 1 mV). The open rows and their reasons
+are on the pending list, ``signoff/pending``, and the README holds the whole
+table of that run.
 
 .. list-table::
    :header-rows: 1
@@ -144,69 +135,84 @@ holds that run's table.
      - ff_hot (1.32 V, 85 C)
    * - Mirror error after the search (%)
      - 2
-     - 0.39
-     - 0.06
-     - 0.41
+     - 0.07
+     - 0.64
+     - 0.28
    * - VREF (mV)
      - 560 to 640
-     - 603.5
-     - 603.3
-     - 600.1
+     - 605.7
+     - 611.2
+     - 601.1
    * - VREF over 40 mismatch samples (mV)
      - 560 to 640
-     - 580.6 to 625.9 over the 38 samples that ran
-     -
-     -
+     - 576.6 to 625.2
+     - -
+     - -
    * - Mirror error before and after the search, worst of 40 samples (%)
      - 2 after
-     - 0.84 before, 0.95 after, over the 38 samples that ran
-     -
-     -
+     - 0.78 before, 0.99 after
+     - -
+     - -
    * - Box TC, code held (ppm/C)
      - 80
-     - no figure
-     - 166.6
-     - 58.1
+     - 17.7
+     - 44.9
+     - 52.6
    * - Comparator offset, sigma of 40 samples (mV)
      - 3
-     - 1.15
-     - 1.07
-     - 1.33
+     - 1.35
+     - 1.05
+     - 1.90
    * - Ripple at 85 C (mV)
      - 3
-     - 2.87
-     - 3.66
-     - 1.11
+     - 0.49
+     - 0.54
+     - 0.52
    * - Enable to VREF within 0.5% (us)
      - 20
      - 14.7
-     - 15.7
-     - 13.7
+     - 16.7
+     - 14.7
    * - Supply current (uA)
      - 20
-     - 16.45
-     -
-     -
+     - 18.31
+     - -
+     - -
+   * - Start-up from zero current (us)
+     - 10
+     - 5.39
+     - 4.39
+     - 5.39
+   * - Start-up at -40 C with 3 mV of amplifier offset (us)
+     - 10
+     - 4.94
+     - 4.94
+     - 5.94
    * - Error at READY's rise (%)
      - 0.5
      - 0.001
-     - 0.016
-     - 0.0001
+     - 0.041
+     - 0.0009
    * - Amplifier input difference while C_hold tracks (mV)
      - -0.5 to 0.5
+     - -0.16
      - -0.35
-     - -0.49
-     - 0.35
+     - 0.37
    * - VREF between 1.08 and 1.32 V, stretch (mV)
      - 2
-     - 7.24
+     - not settled
      - no figure
      - not settled
    * - Loop phase margin, slowest mode (deg)
      - at least 45
-     - 54.1
-     - 49.2
-     - 56.5
+     - 60.0
+     - 45.3
+     - 53.6
+   * - Recharge copy, smallest of the gates
+     - at least 0.9
+     - 0.918
+     - 0.911
+     - 0.906
    * - Dead time between the phases (ns)
      - at least 5
      - 10.1
@@ -224,16 +230,17 @@ Curves
    Wake at tt from power-down with C_hold empty: EN rises at 2.3 us, the
    search runs from 6 to 13 us with VREF held at the value that the wait
    left, and READY rises nine periods after the search. From the wake bench
-   of the run above.
+   of the sign-off run of commit 2ec92cd, before the faster output stage.
 
 .. figure:: img/tc.png
 
    VREF against temperature with the code found by the search at 27 C held,
-   from the tc bench of the run above at ss_cold and ff_hot. At tt the run
-   held at -40 C stopped in the extracted npn pair, so the bench gave no
-   figure.
+   from the tc bench of the sign-off run of commit 2ec92cd at ss_cold and
+   ff_hot, before the faster output stage. At tt the run held at -40 C
+   stopped in the extracted npn pair, so the bench gave no figure.
 
-The plots are written by ``doc/plots.py`` from the run folders of that run.
+The plots are written by ``doc/plots.py`` from the run folders of that run, and
+have not been made again from the CI run of commit 6cd86a3.
 
 Layout
 ------
