@@ -412,6 +412,11 @@ These come from ``signoff sim signoff/vref.toml mirror --corner C --samples 0
 -j 1`` with the 150 nA step. The copy at ff_hot is 0.906 against the limit
 of 0.9, so it has little margin.
 
-The fix is in the circuit, with the x replica at 3.6/8 um. The startup row
-has no figure at ff_hot yet, because its search case stops in the npn pair,
-and the loop and wake benches have not been run with the new replica.
+The fix is in the circuit, with the x replica at 3.6/8 um. The CI run of
+commit 6cd86a3, with abstol at 10 pA as well (note on the npn13G2 stops),
+gives startup 5.39, 4.39 and 5.39 us at tt, ss_cold and ff_hot (the search
+case at ff_hot now runs to its end), startup_offset 4.94, 4.94 and 5.94 us,
+tc 17.7, 44.9 and 52.6 ppm/C, strobe_recovery 0.14 mV, copy_min 0.918, 0.911
+and 0.906, recharge_vdrv -0.50, -0.33 and -0.71 mV and a loop phase margin
+of 60.0, 45.3 and 53.6 deg, all met. The supply current at tt is 18.31 uA,
+1.87 uA more than before, most of it leg P.
