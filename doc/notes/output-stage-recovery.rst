@@ -419,4 +419,5 @@ case at ff_hot now runs to its end), startup_offset 4.94, 4.94 and 5.94 us,
 tc 17.7, 44.9 and 52.6 ppm/C, strobe_recovery 0.14 mV, copy_min 0.918, 0.911
 and 0.906, recharge_vdrv -0.50, -0.33 and -0.71 mV and a loop phase margin
 of 60.0, 45.3 and 53.6 deg, all met. The supply current at tt is 18.31 uA,
-1.87 uA more than before, most of it leg P.
+1.87 uA more than in the CI run of commit 90894cb, with leg P now near 2 uA
+for the output stage's gm.
