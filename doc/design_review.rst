@@ -20,7 +20,9 @@ Since then the npn pair is simulated from its extraction with self-heating off
 in every unit, the comparator reads its inputs through switches that open at
 the strobe, and the amplifier's late window in search ends early at ff and
 cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
---corner CORNER --samples 0`` and the commit.
+--corner CORNER --samples 0`` and the commit. The CI run of commit 6cd86a3
+(``.ci/run`` on a clean clone) simulates vref_npn, vref_array and vref_mirror
+from their extracted layouts and every other block from its schematic.
 
 .. list-table::
    :header-rows: 1

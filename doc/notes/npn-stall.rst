@@ -376,9 +376,10 @@ before its end, so it gave no figure. The first
 pair could go into the line deck alone, as trtol=1 does in the start-up
 benches, once the line figure at tt has been compared with and without it.
 
-The CI run of commit 6cd86a3, with abstol at 10 pA and the faster output
-stage, runs every one of the stops named under Failure to its end: all 40
+The CI run of commit 6cd86a3 (drawn cells extracted, every other block from
+its schematic), with abstol at 10 pA and the faster output stage, runs every one of the stops named under Failure to its end: all 40
 mismatch samples, the loop at ss_cold (pm 45.3 deg) and the wake at tt,
 -40 C and 1.08 V (606.0 mV). One new stop is there: the wake at ss_cold,
 -40 C and 1.32 V stops at 13.64 us in Q2's unit x0, so vref_ends stays on
-the pending list, and the line bench at ss_cold stops at 0.561 us as before.
+the pending list, and the line bench at ss_cold stops at 0.561 us as in the
+runs above, with ngspice naming node search there.

@@ -413,7 +413,8 @@ These come from ``signoff sim signoff/vref.toml mirror --corner C --samples 0
 of 0.9, so it has little margin.
 
 The fix is in the circuit, with the x replica at 3.6/8 um. The CI run of
-commit 6cd86a3, with abstol at 10 pA as well (note on the npn13G2 stops),
+commit 6cd86a3 (drawn cells extracted, every other block from its schematic),
+with abstol at 10 pA as well (note on the npn13G2 stops),
 gives startup 5.39, 4.39 and 5.39 us at tt, ss_cold and ff_hot (the search
 case at ff_hot now runs to its end), startup_offset 4.94, 4.94 and 5.94 us,
 tc 17.7, 44.9 and 52.6 ppm/C, strobe_recovery 0.14 mV, copy_min 0.918, 0.911
