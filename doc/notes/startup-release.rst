@@ -230,12 +230,19 @@ The first four rows come from ``signoff sim signoff/vref.toml startup
 bench, which the row runs at -40 C (``signoff sim signoff/vref.toml
 startup_offset --corner CORNER --samples 0 -j 1``).
 
-At ff_hot the search case stops at 3.109 us with a timestep too small in
-Q1's unit x0 of the extracted npn pair, at the end of a recharge while the
+The startup_offset deck first set -40 C itself (``option temp=-40``), and
+signoff takes no figure from a deck that sets its own temperature, so its
+first runs at tt and ff_hot gave none. The row now sets the temperature
+(``at = {temp = -40}``) and the deck no longer does.
+
+At ff_hot the search case stopped at 3.109 us with a timestep too small in
+unit x0 of the extracted npn pair (one of Q2's units), at the end of a recharge while the
 clamp holds the core at 4.5 uA. The post-processing of the bench gives the
 other three cases from their own files. A hand-run copy of that case (ff,
 85 C, 1.32 V, 4 us) stops at the same instant, and with the replica at
 2.4/8 um it runs through to 4 us. The core carries several uA at the stop,
 so we take it for a simulator stall on this waveform, not a state that
-holds the core down, but the case has not yet run to its end. The ss_cold ramp case, which stalled before, now runs and gives
-3.99 us.
+holds the core down. With abstol at 10 pA (note on the npn13G2 stops) it runs
+to its end, and the bench gives 5.39 us at ff_hot (CI run of commit 6cd86a3,
+drawn cells extracted, every other block from its schematic). The ss_cold
+ramp case, which stalled before, now runs and gives 3.99 us.
