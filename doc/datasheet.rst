@@ -55,10 +55,16 @@ Ports
      - 1.08 to 1.32 V core rail and ground
    * - EN
      - in
-     - high runs the reference; low is power-down and resets the logic
+     - High runs the reference. Low is power-down and resets the logic. EN
+       must be low while VDD ramps up, because the logic has no power-on
+       reset. With EN high from power-up the search can fail to end, leaving
+       VREF uncalibrated and READY low.
    * - CLK
      - in
-     - 1 MHz search clock; the comparator strobes on its rise
+     - 1 MHz search clock at 50% duty, rising 450 ns before RCK's rise so
+       that its fall lands in RCK's high phase. The comparator strobes on its
+       rise. With CLK rising together with RCK the macro fails (VREF settles
+       outside its window).
    * - RCK
      - in
      - 1 MHz recharge clock, high for the first 100 ns of each period
@@ -67,7 +73,7 @@ Ports
      - apply a stored code in place of the search
    * - VREF
      - out
-     - 600 mV, source resistance R3 while tracking, for a gate of about 1 pF
+     - 600 mV, source resistance R3 while tracking, for a gate of at most 1 pF
    * - READY
      - out
      - VREF calibrated, nine periods after the search

@@ -297,3 +297,10 @@ from their extracted layouts and every other block from its schematic.
        but left the wake at ff, -40 C, 1.32 V unsettled (note on the wake at a
        0.5 MHz clock, pending).
 
+   * - Use
+     - CLK rising with RCK, EN high through the VDD ramp, or 1.5 pF on VREF
+       at ss, 1.08 V and 85 C fails.
+     - misleads a user
+     - The Ports table of the datasheet states each condition.
+     - none, document only
+     - \-
