@@ -121,7 +121,9 @@ Results
 
 The figures below are from CI on a clean clone of commit 6cd86a3 on
 2026-12-26 (``.ci/run``), with vref_npn, vref_array and vref_mirror extracted
-from their layouts and every other block from its schematic. The macro meets
+from their layouts and every other block from its schematic. The tc bench
+takes vref_mirror and vref_array from their schematics, with vref_npn
+extracted. The macro meets
 its main function, the VREF window over the corners and the 40 mismatch
 samples, the box TC, the ripple, the wake time, the start-up and the supply
 current at every corner. Still open are VREF at ss_cold, -40 C and 1.32 V,
@@ -159,7 +161,7 @@ table of that run.
      - 0.78 before, 0.99 after
      - -
      - -
-   * - Box TC, code held (ppm/C)
+   * - Box TC, code held (ppm/C) (mirror and array from schematics)
      - 80
      - 17.7
      - 44.9
@@ -259,7 +261,8 @@ cell is still simulated from its schematic. Each drawn cell has a
 configuration of its own in ``signoff/`` that runs DRC (the kit's KLayout
 deck), LVS and extraction, one row on the cell alone and its planted layout
 faults. Every row of the macro's configuration simulates the three extracted
-netlists.
+netlists, except the box TC. The tc bench takes vref_mirror and vref_array
+from their schematics, with vref_npn extracted.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,8 @@ the strobe, and the amplifier's late window in search ends early at ff and
 cold. Figures after those changes name ``signoff sim signoff/vref.toml BENCH
 --corner CORNER --samples 0`` and the commit. The CI run of commit 6cd86a3
 (``.ci/run`` on a clean clone) simulates vref_npn, vref_array and vref_mirror
-from their extracted layouts and every other block from its schematic.
+from their extracted layouts and every other block from its schematic, except
+in the tc bench, which takes vref_mirror and vref_array from their schematics.
 
 .. list-table::
    :header-rows: 1

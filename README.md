@@ -43,12 +43,13 @@ Figures from CI on a clean clone of commit 6cd86a3 on 2026-12-26 (`.ci/run`,
 110 minutes on 8 cores), with vref_npn (signoff's extraction with
 self-heating off in every unit, `build/own/vref_npn.spice`), vref_array and
 vref_mirror extracted from their layouts and every other block from its
-schematic. The simulator options are gear integration, reltol 1e-4 and
-abstol 10 pA (design note on the npn13G2 stops). That run ended in SIGNOFF
-FAIL with 29 of 33 rows met, because vref_ends had no pending row for its
-one stopped run. That row is on the pending list since commit 2904b93, with
-every other unmet row and its reason. "npn stop" marks a run that ngspice
-ended with a timestep too small in an npn13G2.
+schematic. The tc bench takes vref_mirror and vref_array from their
+schematics, with vref_npn extracted. The simulator options are gear
+integration, reltol 1e-4 and abstol 10 pA (design note on the npn13G2 stops).
+That run ended in SIGNOFF FAIL with 29 of 33 rows met, because vref_ends had
+no pending row for its one stopped run. That row is on the pending list since
+commit 2904b93, with every other unmet row and its reason. "npn stop" marks a
+run that ngspice ended with a timestep too small in an npn13G2.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,7 +57,7 @@ ended with a timestep too small in an npn13G2.
 | vref (mV) | 560 to 640 | 605.7 | 611.2 | 601.1 | met |
 | vref_mismatch, 40 samples at tt (mV) | 560 to 640 | 576.6 to 625.2 | | | met |
 | mirror_error, worst of 40 samples (%) | at most 2 | 0.99 | | | met |
-| tc, code held (ppm/C) | at most 80 | 17.7 | 44.9 | 52.6 | met |
+| tc, code held (ppm/C) (mirror and array from schematics) | at most 80 | 17.7 | 44.9 | 52.6 | met |
 | comp_offset, sigma of 40 samples (mV) | at most 3 | 1.35 | 1.05 | 1.90 | met |
 | ripple at 85 C (mV) | at most 3 | 0.49 | 0.54 | 0.52 | met |
 | wake_time (us) | at most 20 | 14.7 | 16.7 | 14.7 | met |
@@ -64,7 +65,7 @@ ended with a timestep too small in an npn13G2.
 | startup (us) | at most 10 | 5.39 | 4.39 | 5.39 | met |
 | loop_stability, phase margin (deg) | at least 45 | 60.0 | 45.3 | 53.6 | met |
 | line_regulation (mV) | stretch, 2 | not settled at 1.08 V | npn stop | not settled at 1.08 V | unmet stretch |
-| tc_typical (ppm/C) | stretch, 40 | 17.7 | | | met |
+| tc_typical (ppm/C) (mirror and array from schematics) | stretch, 40 | 17.7 | | | met |
 | mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.78 | | | printed |
 | logic_bench and logic_reset | 0 | 0 and 0 (Icarus) | | | met |
 | flow violations, setup and hold slack | 0, at least 0 | 0, 18.78 and 0.227 ns (routed) | | | met |
