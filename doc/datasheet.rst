@@ -119,19 +119,18 @@ ringing. At the other corners it runs past RCK's rise.
 Results
 -------
 
-The figures below are from CI on a clean clone of commit 6cd86a3 on
-2026-12-26 (``.ci/run``), with vref_npn, vref_array and vref_mirror extracted
-from their layouts and every other block from its schematic. The tc bench
-takes vref_mirror and vref_array from their schematics, with vref_npn
-extracted. The macro meets
-its main function, the VREF window over the corners and the 40 mismatch
-samples, the box TC, the ripple, the wake time, the start-up and the supply
-current at every corner. Still open are VREF at ss_cold, -40 C and 1.32 V,
-where the wake stops in the extracted npn pair with a timestep too small,
-the wake at a 0.5 MHz clock, which does not settle, and the amplifier's
-random offset (sigma 1.36 mV against 1 mV). The open rows and their reasons
-are on the pending list, ``signoff/pending``, and the README holds the whole
-table of that run.
+The figures below are from CI on a clean clone of commit 6cd86a3 on 2026-12-26
+(``.ci/run``), with vref_npn, vref_array and vref_mirror extracted from their
+layouts and every other block from its schematic. The tc bench takes
+vref_mirror and vref_array from their schematics, with vref_npn extracted. The
+macro meets its main function, the VREF window over the corners and the 40
+mismatch samples, the box TC, the ripple, the wake time, the start-up and the
+supply current at every corner. Still open are VREF at ss_cold, -40 C and 1.32
+V, where the wake stops in the extracted npn pair with a timestep too small,
+the wake at a 0.5 MHz clock, which does not settle, and the amplifier's random
+offset (sigma 1.36 mV against 1 mV). The open rows and their reasons are on
+the pending list, ``signoff/pending``, and the README holds the whole table of
+that run.
 
 .. list-table::
    :header-rows: 1
@@ -156,9 +155,14 @@ table of that run.
      - 576.6 to 625.2
      - -
      - -
-   * - Mirror error before and after the search, worst of 40 samples (%)
-     - 2 after
-     - 0.78 before, 0.99 after
+   * - Mirror error after the search, worst of 40 samples (%)
+     - 2
+     - 0.99
+     - -
+     - -
+   * - Mirror error before calibration, code 32 held, worst of 40 samples (%)
+     - -
+     - 1.87
      - -
      - -
    * - Box TC, code held (ppm/C) (mirror and array from schematics)
@@ -226,6 +230,17 @@ table of that run.
      - 10.1
      - 11.6
      - 10.0
+
+The mirror error before calibration is the steady-state error of branch O
+against branch B with code 32 applied through LOAD and CODE_IN, over the last
+full RCK period of a 30 us wake. Over 40 mismatch samples at tt it lies
+between -0.15 and -1.87% (mean -0.92%, sigma 0.34%), and -1.01% without
+mismatch. The search brings the worst of the CI run's 40 samples to 0.99%.
+These figures come from ``signoff sim signoff/vref.toml wake --corner tt
+--samples 40`` on a copy of commit 13691bd (the circuit of commit 6cd86a3,
+with the views of the CI run) whose wake bench holds LOAD high and CODE_IN at
+32, outside CI. Every one of those wakes kept code 32 and settled within
+0.005% between its last two periods.
 
 The mirror, array and start-up figures of the drawn cells are in the layout
 section below, from the runs it names.

@@ -192,11 +192,11 @@ in the tc bench, which takes vref_mirror and vref_array from their schematics.
        -0.49 mV at tt, ss_cold and ff_hot, within the 3 mV limit but above the
        1 mV aim. With the input switches that open at the strobe, 1.35, 1.05
        and 1.90 mV and +0.50, +0.36 and +0.64 mV (comp bench, 40 samples,
-       commit d1a73dd). mirror_error worst 0.95% over the 38 of 40 samples that ran (raw
-       0.84%); the other 2 stop in the extracted npn pair. With abstol at 10 pA
-       all 40 run: mirror_error worst 0.99% after the search (raw 0.78%), VREF
-       576.6 to 625.2 mV, met, and LSB 0.227% at tt (CI run of commit
-       6cd86a3).
+       commit d1a73dd). mirror_error worst 0.95% over the 38 of 40 samples
+       that ran (0.84% at the search's first strobe); the other 2 stop in the
+       extracted npn pair. With abstol at 10 pA all 40 run: mirror_error worst
+       0.99% after the search (0.78% at its first strobe), VREF 576.6 to
+       625.2 mV, met, and LSB 0.227% at tt (CI run of commit 6cd86a3).
    * - R12, R17
      - At ss, 1.08 V and 85 C the core never starts, and without the
        amplifier's offset a fixed release level holds the core down when

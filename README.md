@@ -66,7 +66,7 @@ run that ngspice ended with a timestep too small in an npn13G2.
 | loop_stability, phase margin (deg) | at least 45 | 60.0 | 45.3 | 53.6 | met |
 | line_regulation (mV) | stretch, 2 | not settled at 1.08 V | npn stop | not settled at 1.08 V | unmet stretch |
 | tc_typical (ppm/C) (mirror and array from schematics) | stretch, 40 | 17.7 | | | met |
-| mirror_error_raw, worst of 40 samples (%) | stretch, no limit | 0.78 | | | printed |
+| mirror_error_raw, error at the first strobe of the search, worst of 40 samples (%) | stretch, no limit | 0.78 | | | printed |
 | logic_bench and logic_reset | 0 | 0 and 0 (Icarus) | | | met |
 | flow violations, setup and hold slack | 0, at least 0 | 0, 18.78 and 0.227 ns (routed) | | | met |
 | startup_offset, project row, -40 C (us) | at most 10 | 4.94 | 4.94 | 5.94 | met |
@@ -84,6 +84,15 @@ run that ngspice ended with a timestep too small in an npn13G2.
 | clock_rate, project row (mV) | -1 to 1 | 0.5 MHz wake not settled | | | pending |
 | amp_offset, project row, sigma of 40 (mV) | at most 1 | 1.36 | 1.00 over 32 | 1.33 | pending |
 | model_agreement (mV) | at most 3 | no model yet | | | pending |
+
+The mirror_error_raw row takes the error over the 400 ns before the first
+CLK rise at least 1 us after SEARCH rises, while the loop still moves, so its
+0.78% is not the steady-state error at code 32. Before calibration, with code
+32 applied through LOAD and CODE_IN, the steady-state error over 40 samples
+at tt lies between -0.15 and -1.87% (mean -0.92%, sigma 0.34%), against at
+most 0.99% after the search (`signoff sim signoff/vref.toml wake --corner tt
+--samples 40` on a copy of commit 13691bd, the circuit of commit 6cd86a3,
+whose wake bench holds LOAD high and CODE_IN at 32, outside CI).
 
 The make target stopped after the macro's configuration, so the drawn cells'
 own configurations did not run in that CI. Each passed alone (`signoff run
