@@ -238,8 +238,9 @@ between -0.15 and -1.87% (mean -0.92%, sigma 0.34%), and -1.01% without
 mismatch. The search brings the worst of the CI run's 40 samples to 0.99%.
 These figures come from ``signoff sim signoff/vref.toml wake --corner tt
 --samples 40`` on a copy of commit 13691bd (the circuit of commit 6cd86a3,
-with the views of the CI run) whose wake bench holds LOAD high and CODE_IN at
-32, outside CI. Every one of those wakes kept code 32 and settled within
+with vref_npn, vref_array and vref_mirror extracted and every other block from
+its schematic) whose wake bench holds LOAD high and CODE_IN at 32, outside
+CI. Every one of those wakes kept code 32 and settled within
 0.005% between its last two periods.
 
 The mirror, array and start-up figures of the drawn cells are in the layout

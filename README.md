@@ -92,7 +92,9 @@ CLK rise at least 1 us after SEARCH rises, while the loop still moves, so its
 at tt lies between -0.15 and -1.87% (mean -0.92%, sigma 0.34%), against at
 most 0.99% after the search (`signoff sim signoff/vref.toml wake --corner tt
 --samples 40` on a copy of commit 13691bd, the circuit of commit 6cd86a3,
-whose wake bench holds LOAD high and CODE_IN at 32, outside CI).
+whose wake bench holds LOAD high and CODE_IN at 32, outside CI, with vref_npn,
+vref_array and vref_mirror extracted and every other block from its
+schematic).
 
 The make target stopped after the macro's configuration, so the drawn cells'
 own configurations did not run in that CI. Each passed alone (`signoff run
