@@ -5,10 +5,6 @@ ARTFUL start-up from the zero-current state at -40 C with 3 mV of amplifier offs
 
 .param en_time=1.05u ramp=0.2u search_on=0
 
-* A tighter truncation-error bound than the default of 7. Without it the cases stop with a
-* timestep too small in Q1 at a switching edge while the core is near zero current.
-.option trtol=1
-
 * every node starts at zero and the supply ramps up with EN low, as in the wake bench
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
