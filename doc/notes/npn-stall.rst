@@ -373,7 +373,7 @@ of the whole line deck at ss_cold with abstol=1e-10 and trtol=1 runs to
 600.83 mV at 1.32 V), against 60758 points for the whole deck at tt. The
 copy with abstol=1e-11 and maxord=1 was stopped by hand after 34 minutes,
 before its end, so it gave no figure. The first
-pair could go into the line deck alone, as trtol=1 does in the start-up
+pair could go into the line deck alone, as trtol=1 once did in the start-up
 benches, once the line figure at tt has been compared with and without it.
 
 The CI run of commit 6cd86a3 (drawn cells extracted, every other block from
@@ -383,3 +383,14 @@ mismatch samples, the loop at ss_cold (pm 45.3 deg) and the wake at tt,
 -40 C and 1.32 V stops at 13.64 us in Q2's unit x0, so vref_ends stays on
 the pending list, and the line bench at ss_cold stops at 0.561 us as in the
 runs above, with ngspice naming node search there.
+
+With KLU in place of Sparse 1.3 (commit c1258fb), the wake at ss_cold, -40 C
+and 1.32 V runs to its end: VREF 606.1 mV, code 34, mirror error 0.31%
+(``signoff sim signoff/vref.toml wake --corner ss_cold --at temp=-40 --at
+vdd=1.32 --samples 0``, vref_npn, vref_array and vref_mirror extracted), so
+vref_ends is off the pending list. The start-up benches no longer need
+trtol=1: with KLU and the default trtol, every case of startup and
+startup_offset runs to its end at tt, ss_cold and ff_hot with the start
+times of the CI run of commit 6cd86a3 (``signoff sim signoff/vref.toml
+startup --corner tt,ss_cold,ff_hot --samples 0``, and the same for
+startup_offset). The line bench at ss_cold still stops at 0.561 us with KLU.

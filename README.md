@@ -103,6 +103,16 @@ extraction, its row and its planted layout faults), vref_npn with SIGNOFF PASS
 on commit 1842f64 and the other two on commit 2ec92cd, and none of their
 layouts has changed since.
 
+Since commit c1258fb the simulator options add KLU, the start-up benches run
+at the default trtol, and the project rows are ordered with their longest
+benches first, so that the sign-off fits CI's two hours (design note on the
+sign-off run time). With KLU the wake at ss_cold, -40 C and 1.32 V runs to its
+end with VREF at 606.1 mV (`signoff sim signoff/vref.toml wake --corner
+ss_cold --at temp=-40 --at vdd=1.32 --samples 0`, views as above), so
+vref_ends is off the pending list. The start-up benches give the start times
+of the table at tt, ss_cold and ff_hot with those options. The table's other
+figures are those of the CI run of commit 6cd86a3 and were not run again.
+
 ## Use
 
 Two commands set everything up on a fresh machine and run the work:
