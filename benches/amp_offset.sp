@@ -1,6 +1,10 @@
 ARTFUL error amplifier offset, in late evaluate with the core's VA and VB on its inputs
 .include ../netlist/vref_core.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 .param search=0
 
 * supply up in 50 ns from all nodes at zero: the operating point fails in some samples at ss_cold

@@ -3,6 +3,10 @@ ARTFUL output-branch array, mirror error with the code held in normal use
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 .param code=32
 .param b5={floor(code/32)} b4={floor(code/16) - 2*floor(code/32)} b3={floor(code/8) - 2*floor(code/16)}
 .param b2={floor(code/4) - 2*floor(code/8)} b1={floor(code/2) - 2*floor(code/4)} b0={code - 2*floor(code/2)}

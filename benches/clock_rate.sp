@@ -4,6 +4,10 @@ ARTFUL wake at 1 MHz, power-down, then wake at 0.5 MHz, in one run
 .include vref_logic.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 vdd vdd 0 pwl(0 0 0.2u {vdd})
 
 * The co-simulated logic cannot be restarted by a reset, so both wakes share one transient.

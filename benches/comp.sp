@@ -1,6 +1,10 @@
 ARTFUL comparator offset by trim search, driven from the core's VO and tap networks
 .include ../netlist/vref_core.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 * the core in its search configuration, with the mirror branches as current sources
 * supply up in 50 ns from all nodes at zero: the operating point of the core fails when cold
 vdd vdd 0 pwl(0 0 50n {vdd})

@@ -3,6 +3,10 @@ ARTFUL line regulation with the code held, VREF at {vdd}, at 1.08 V and at 1.32 
 .include ../netlist/vref_analog.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 * One transient: VREF settles at the corner's own supply, then at 1.08 V and at 1.32 V, each
 * held for 35 us after a 1 us supply step. The whole supply range is the row's, so the
 * corner's supply is only the first of the three.

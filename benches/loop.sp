@@ -3,6 +3,10 @@ ARTFUL sampled loop, charge step on VDRV in normal and in search
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3; the phase margin's mode fit answers to the solver's
+* round-off by up to 14 deg (design note on the sign-off run time)
+.option klu
+
 .param search=0 kick=0
 
 vdd vdd 0 pwl(0 0 0.2u {vdd})

@@ -3,6 +3,10 @@ ARTFUL recharge copy, current step on VDRV late in evaluate at code 32
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 .param kick=0
 
 vdd vdd 0 pwl(0 0 0.2u {vdd})

@@ -2,6 +2,10 @@ ARTFUL phase generator testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../netlist/vref_phase.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 * supplies
 Vdd vdd 0 {vdd}
 Vdrive vdrive 0 {vdd}

@@ -3,6 +3,10 @@ ARTFUL start-up from the zero-current state at -40 C with 3 mV of amplifier offs
 .include ../netlist/vref_open.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* KLU, about 15% faster than Sparse 1.3, with the same figures in CI (design note on the
+* sign-off run time)
+.option klu
+
 .param en_time=1.05u ramp=0.2u search_on=0
 
 * every node starts at zero and the supply ramps up with EN low, as in the wake bench

@@ -125,11 +125,10 @@ layouts and every other block from its schematic. The tc bench takes
 vref_mirror and vref_array from their schematics, with vref_npn extracted. The
 macro meets its main function, the VREF window over the corners and the 40
 mismatch samples, the box TC, the ripple, the wake time, the start-up and the
-supply current at every corner. In that run the wake at ss_cold, -40 C and
-1.32 V stopped in the extracted npn pair with a timestep too small; with KLU
-in the simulator options it runs to its end at 606.1 mV (wake bench, commit
-c1258fb). Still open are the wake at a 0.5 MHz clock, which does not settle,
-and the amplifier's random offset (sigma 1.36 mV against 1 mV). The open rows and their reasons are on
+supply current at every corner. Still open are VREF at ss_cold, -40 C and 1.32
+V, where the wake stops in the extracted npn pair with a timestep too small,
+the wake at a 0.5 MHz clock, which does not settle, and the amplifier's random
+offset (sigma 1.36 mV against 1 mV). The open rows and their reasons are on
 the pending list, ``signoff/pending``, and the README holds the whole table of
 that run.
 

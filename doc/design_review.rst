@@ -220,9 +220,8 @@ in the tc bench, which takes vref_mirror and vref_array from their schematics.
        replica, startup 5.39, 4.39 and 5.39 us and startup_offset 4.94, 4.94
        and 5.94 us at tt, ss_cold and ff_hot, met; vref_ends 601.1 to 615.3 mV
        over 11 of its 12 runs, and the wake at ss_cold, -40 C and 1.32 V stops
-       at 13.64 us in the extracted npn pair (CI run of commit 6cd86a3);
-       with KLU it runs to its end at 606.1 mV (wake bench, commit c1258fb).
-       vref_ends: at ff,
+       at 13.64 us in the extracted npn pair (CI run of commit 6cd86a3,
+       pending). vref_ends: at ff,
        -40 C and 1.08 V the core slid below Q1's knee after the search and
        VREF ended near 291 mV; with the late window in search cut short there
        it settles at 600.9 mV (note on the late cut in search), and VREF over

@@ -384,13 +384,13 @@ mismatch samples, the loop at ss_cold (pm 45.3 deg) and the wake at tt,
 the pending list, and the line bench at ss_cold stops at 0.561 us as in the
 runs above, with ngspice naming node search there.
 
-With KLU in place of Sparse 1.3 (commit c1258fb), the wake at ss_cold, -40 C
-and 1.32 V runs to its end: VREF 606.1 mV, code 34, mirror error 0.31%
-(``signoff sim signoff/vref.toml wake --corner ss_cold --at temp=-40 --at
-vdd=1.32 --samples 0``, vref_npn, vref_array and vref_mirror extracted), so
-vref_ends is off the pending list. The start-up benches no longer need
-trtol=1: with KLU and the default trtol, every case of startup and
-startup_offset runs to its end at tt, ss_cold and ff_hot with the start
-times of the CI run of commit 6cd86a3 (``signoff sim signoff/vref.toml
-startup --corner tt,ss_cold,ff_hot --samples 0``, and the same for
-startup_offset). The line bench at ss_cold still stops at 0.561 us with KLU.
+With KLU in place of Sparse 1.3 (CI run of commit 273996b), the wake at
+ss_cold, -40 C and 1.32 V runs to its end (606.1 mV, also in ``signoff sim
+signoff/vref.toml wake --corner ss_cold --at temp=-40 --at vdd=1.32 --samples
+0``), but mismatch samples 17 and 26 stop at 6.57 and 7.98 us (26 in Q2's
+unit x0) and the wake at tt, -40 C and 1.08 V at 3.0 us, so the wake keeps
+Sparse 1.3 and vref_ends its pending row. The start-up benches no longer
+need trtol=1: with KLU and the default trtol every case of startup and
+startup_offset runs to its end at tt, ss_cold and ff_hot in that run, with
+the start times of the CI run of commit 6cd86a3. The line bench at ss_cold
+still stops at 0.561 us with KLU.

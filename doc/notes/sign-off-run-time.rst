@@ -33,22 +33,39 @@ Cause
 Fix
 ---
 
-* KLU in the configuration's simulator options. At tt the wake gives the same
-  figures (VREF 605.675 against 605.680 mV, mirror error 0.0714 against
-  0.0715%, ripple 0.644 against 0.647 mV) in 325 s against 385 s, the two
-  run side by side.
+* KLU in the decks of every bench but the wake and tc. In a wake at tt, KLU
+  gives the same figures as Sparse 1.3 (VREF 605.675 against 605.680 mV,
+  mirror error 0.0714 against 0.0715%, ripple 0.644 against 0.647 mV) in 325 s
+  against 385 s, the two run side by side. The CI run of commit 273996b had
+  KLU in every deck (113 minutes, spec check 6709 s, 863 CPU-minutes, with the
+  machine at its slowest seen here). Its benches other than the wake and tc
+  gave the figures of the CI run of commit d8c8d11 to 0.01 ns, 0.001 mV and
+  0.001% but for the loop. There, and not in the decks that keep Sparse 1.3:
+
+  - Mismatch samples 17 and 26 of the wake stopped at 6.57 and 7.98 us, and
+    the wake at tt, -40 C and 1.08 V at 3.0 us, each with a timestep too
+    small. The wake at ss_cold, -40 C and 1.32 V, which stops at 13.64 us under
+    Sparse 1.3, ran to its end at 606.1 mV.
+  - Each tc run failed at its first hold stretch, because KLU cannot add the
+    matrix element that an .ic line of a recorded state needs.
+  - The loop's phase margin was 51.7, 59.8 and 53.4 deg at tt, ss_cold and
+    ff_hot, against 60.0, 45.3 and 53.6 deg under Sparse 1.3. Both hold the
+    45 deg limit, but the fit of the step's decay answers to the solver's
+    round-off by up to 14 deg, more than the bench's figure suggests.
+
 * The start-up decks at the default trtol. Every case runs to its end at tt,
   ss_cold and ff_hot with the start times of the CI run of 6cd86a3 to 0.1 ns,
-  in 1180 s (startup) and 650 s (startup_offset) a run here, against 1720 to
-  1910 s and 1030 to 1080 s in the CI run of 4e60251.
+  in 1140 to 1180 s (startup) and 330 to 660 s (startup_offset) a run, against
+  1720 to 1910 s and 1030 to 1080 s in the CI run of 4e60251.
 * The project rows ordered by their benches' run time, longest first, so
-  the short wake and offset runs fill the cores at the end.
+  the short wake and offset runs fill the cores at the end. In the CI run of
+  273996b the last long run, a wake at the supply and temperature ends,
+  started 104 minutes into the spec check, and the check ended at 112.
 * minutes = 60 on the loop, array and clock_rate benches, each four
   transients or one of 152 us. signoff stopped the loop and array runs at tt
   23 and 22 minutes after writing their decks, as past 30 minutes, while
-  eight runs shared the cores. A loop run at tt here, with KLU and started
-  with the old 30 minutes, took 8.1 to 8.7 minutes a transient and was
-  stopped in its fourth.
+  eight runs shared the cores. In the CI run of 273996b each loop run took
+  34 to 35 minutes.
 
 Attempts not taken, each a hand-run copy of the wake at tt with KLU:
 
@@ -65,12 +82,15 @@ Attempts not taken, each a hand-run copy of the wake at tt with KLU:
 Status
 ------
 
-Mended in the configuration; the run time of the whole CI is the next
-clean-clone run's. From the runs above, the spec check's CPU time falls by
-about a fifth, an estimate and not a CI figure. On a
-machine at its slowest seen here, the check still takes most of CI's two
-hours, so a further cut has to come from the work itself: fewer devices in
-the simulated macro (the phase generator has 122 of the 372 MOS devices in
-the macro's cells) or fewer transients in the benches that run several (the
-array bench runs codes 31 and 32 at every corner, and only the lsb row at tt
-reads them).
+Open. The mix of solvers has not run as a whole: each deck's solver is the one
+it ran with in a CI run (Sparse 1.3 for the wake and tc in that of d8c8d11, KLU
+for the rest in that of 273996b). With the wake on Sparse 1.3 the spec check
+takes about a tenth longer than in the run of 273996b, so on the machine at its
+slowest it still takes most of CI's two hours. A further cut has to come from
+the work itself: fewer devices in the simulated macro (the phase generator has
+122 of the 372 MOS devices in the macro's cells), fewer transients in the
+benches that run several (the array bench runs codes 31 and 32 at every
+corner, and only the lsb row at tt reads them), or a wake that stops the
+mismatch samples' stall under KLU. The loop bench needs a bound on its
+figure's round-off before its phase margin can be quoted to better than
+about 15 deg.

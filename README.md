@@ -103,15 +103,14 @@ extraction, its row and its planted layout faults), vref_npn with SIGNOFF PASS
 on commit 1842f64 and the other two on commit 2ec92cd, and none of their
 layouts has changed since.
 
-Since commit c1258fb the simulator options add KLU, the start-up benches run
-at the default trtol, and the project rows are ordered with their longest
-benches first, so that the sign-off fits CI's two hours (design note on the
-sign-off run time). With KLU the wake at ss_cold, -40 C and 1.32 V runs to its
-end with VREF at 606.1 mV (`signoff sim signoff/vref.toml wake --corner
-ss_cold --at temp=-40 --at vdd=1.32 --samples 0`, views as above), so
-vref_ends is off the pending list. The start-up benches give the start times
-of the table at tt, ss_cold and ff_hot with those options. The table's other
-figures are those of the CI run of commit 6cd86a3 and were not run again.
+The benches other than the wake and tc set KLU in their decks, the start-up
+benches run at the default trtol, and the project rows are ordered with their
+longest benches first, so that the sign-off fits CI's two hours (design note on
+the sign-off run time). Those benches give the figures of the table in the CI
+run of commit 273996b (KLU in every deck then, 113 minutes on 8 cores) but for
+the loop's phase margin, 51.7, 59.8 and 53.4 deg at tt, ss_cold and ff_hot:
+its fit of the step's decay answers to the solver's round-off. The wake and tc
+keep Sparse 1.3, under which the table's wake and tc figures were made.
 
 ## Use
 
