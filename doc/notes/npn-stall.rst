@@ -387,7 +387,8 @@ runs above, with ngspice naming node search there.
 With KLU in place of Sparse 1.3 (CI run of commit 273996b), the wake at
 ss_cold, -40 C and 1.32 V runs to its end (606.1 mV, also in ``signoff sim
 signoff/vref.toml wake --corner ss_cold --at temp=-40 --at vdd=1.32 --samples
-0``), but mismatch samples 17 and 26 stop at 6.57 and 7.98 us (26 in Q2's
+0``; vref_npn, vref_array and vref_mirror extracted, every other block from
+its schematic), but mismatch samples 17 and 26 stop at 6.57 and 7.98 us (26 in Q2's
 unit x0) and the wake at tt, -40 C and 1.08 V at 3.0 us, so the wake keeps
 Sparse 1.3 and vref_ends its pending row. The start-up benches no longer
 need trtol=1: with KLU and the default trtol every case of startup and

@@ -11,6 +11,10 @@ spec checks of 5893 and 7325 s, about 707 and 842 CPU-minutes on 8 cores. In
 the second, signoff stopped the loop and array runs at tt as past their
 30 minutes, so four rows had no figure.
 
+Every run named here has vref_npn, vref_array and vref_mirror extracted from
+their layouts and every other block from its schematic; the tc bench takes
+vref_mirror and vref_array from their schematics.
+
 Cause
 -----
 
@@ -67,7 +71,8 @@ Fix
   eight runs shared the cores. In the CI run of 273996b each loop run took
   34 to 35 minutes.
 
-Attempts not taken, each a hand-run copy of the wake at tt with KLU:
+Attempts not taken, each with KLU, on a hand-run copy of the wake at tt but the
+last, which is the mirror bench at three corners:
 
 * reltol 5e-4: 34% fewer Newton iterations, but the ripple reads 0.553 mV
   against 0.644 mV. reltol 1e-3: VREF drifts 0.10% between the last two

@@ -107,8 +107,9 @@ The benches other than the wake and tc set KLU in their decks, the start-up
 benches run at the default trtol, and the project rows are ordered with their
 longest benches first, to bring the sign-off within CI's two hours (design note on
 the sign-off run time). Those benches give the figures of the table in the CI
-run of commit 273996b (KLU in every deck then, 113 minutes on 8 cores) but for
-the loop's phase margin, 51.7, 59.8 and 53.4 deg at tt, ss_cold and ff_hot:
+run of commit 273996b (KLU in every deck then, 113 minutes on 8 cores, the same
+views as above) but for the loop's phase margin, 51.7, 59.8 and 53.4 deg at tt,
+ss_cold and ff_hot:
 its fit of the step's decay answers to the solver's round-off. The wake and tc
 keep Sparse 1.3, under which the table's wake and tc figures were made.
 
